@@ -69,3 +69,64 @@ The reviewers also checked the resonance and the 5.1 pF that shifts it by 1%, th
 estimate, the regrowth of a collapsed swing within the 4-clock kick, the end cases of the search (result
 0, 62 and 63, and the clamp at 63), the ripple after the RC against one LSB at a Q of 4, and the CPU budget,
 and found no fault there.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as netlists and waveforms at all three corners, with probe decks on inner
+nodes. Its findings carry on the numbering. Rows whose fix is still open stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - The clock is lost at ff. The tank's common mode is about 0.87 V at ss, 1.29 V at tt and 1.70 V
+       at ff, and at ff the DC-coupled squarer's pair was left with about 10 mV across it, so CLKOUT sat
+       at the supply.
+     - serious
+     - A standard-VT pair with a wide mirror, AC coupled into an inverter biased at its own threshold by
+       RF, then a replica of that inverter and an output inverter.
+     - Rows duty_cycle, clock_startup and works_every_corner at every corner and sample, and row
+       squarer_stability (``tb/squarer_loop.sp``).
+   * - R9
+     - Row startup was met on a COMP glitch at 0.15 us. The first COMP rise that lasts comes 23.6 to
+       68.1 us after EN, because REF starts near 1.6 V and falls at about 0.03 V/us.
+     - serious
+     - ``startup_us`` is now EN to the first COMP rise held for 5 us. The detector's start is not mended
+       yet.
+     - Row startup, pending.
+   * - R10
+     - The lock code is biased low at a Q of 12 (-2 LSB at ss), because each trial decides about 5 us
+       behind the swing through the detector filter and the comparator delay.
+     - serious
+     - Open.
+     - Row lock_code, pending.
+   * - R11
+     - The bias tree has plain mirrors where the specification asks for a cascoded tree.
+     - moderate
+     - Open.
+     - ``make headroom``, to be repeated with the cascoded tree.
+   * - R12
+     - The FSM's unused state encodings never exit, and with EN high from the start every output stays
+       unknown.
+     - moderate
+     - Open.
+     - The FSM smoke test, to be extended.
+   * - R13
+     - EN low does not turn the macro off, with 3.2 uA at tt and 6.9 uA at ff 60 us after EN falls.
+     - moderate
+     - Partly. The new squarer's inverters sit on footers that the squarer's own bias gates, so they are
+       cut with the bias tree. COMP and the other floating nodes are open, and the disabled current is
+       not recorded yet.
+     - A transient with EN low, to be recorded in doc/.
+   * - R14
+     - The pending list and the README understated the ff failures.
+     - moderate
+     - Each pending reason names every failing corner and coil with its figure.
+     - ``signoff/pending`` and the README table, taken from the run that the README names.

@@ -76,6 +76,20 @@ def first_crossing(t, v, level, edge, after=-math.inf):
     return float(times[0]) if times.size else None
 
 
+def first_held_rise(t, v, level, hold, after=-math.inf):
+    """First rise above level, later than after, after which v stays above level for hold, or None."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    for rise in rises[rises > after]:
+        later = falls[falls > rise]
+        end = later[0] if later.size else t[-1]
+        if end - rise >= hold:
+            return float(rise)
+    return None
+
+
 def half_cycle_peaks(t, v, start=-math.inf, stop=math.inf):
     """Largest |v| in each whole half cycle between zero crossings inside [start, stop]."""
     t = np.asarray(t, dtype=float)

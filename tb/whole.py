@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -27,6 +28,7 @@ START_US = 10
 KICK_US = 4
 TRIAL_US = 60
 SAMPLES = 8
+TRIP_HOLD = 5e-6
 SIMULATION_TIMEOUT = 1500
 
 SPICEINIT = """set num_threads=1
@@ -92,7 +94,6 @@ def deck(title, body, stop, saved, output):
 .control
 save {' '.join(saved)}
 tran 5n {stop} 0 10n uic
-rusage totaltime
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
@@ -108,6 +109,7 @@ def simulate(name, text):
     folder = Path(setting("SIGNOFF_DIR"))
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, timeout=SIMULATION_TIMEOUT,
                                 stdout=log.open("w"), stderr=subprocess.STDOUT)
@@ -117,8 +119,9 @@ def simulate(name, text):
     failed = [mark for mark in ("simulation interrupted", "timestep too small", "fatal error") if mark in text.lower()]
     if result.returncode != 0 or failed:
         sys.exit(f"whole: {name} failed (see {log})")
-    cpu = [line.split("=")[-1].strip() for line in text.splitlines() if line.lower().startswith("total analysis time")]
-    progress(f"{name} took {cpu[-1] if cpu else 'an unknown'} s of CPU")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    progress(f"{name} took {cpu:.1f} s of CPU")
     return wf.read_table(folder / f"{name}.txt")
 
 
@@ -195,9 +198,11 @@ def main():
     enable = wf.first_crossing(t, data["v(en)"], vdd / 2, "rise")
     if enable is None:
         sys.exit("whole: EN never rose")
-    trip = wf.first_crossing(t, data["v(comp)"], vdd / 2, "rise", after=enable)
+    trip = wf.first_held_rise(t, data["v(comp)"], vdd / 2, TRIP_HOLD, after=enable)
     if trip is not None:
         figures["startup_us"] = (trip - enable) * 1e6
+    else:
+        progress(f"COMP never stayed high for {TRIP_HOLD * 1e6:g} us, so startup_us is not printed")
     locked = wf.first_crossing(t, data["v(locked)"], vdd / 2, "rise", after=enable)
     saturated = bool(np.any(data["v(saturated)"] > vdd / 2))
     if locked is not None:

@@ -71,6 +71,42 @@ def test_duty_cycle_needs_periods():
         wf.duty_cycle(t, square(t, 1e6, 0.5), VDD / 2, 20)
 
 
+# held trip
+
+def pulses(t, edges):
+    """Logic waveform high between each pair of edge times."""
+    v = np.zeros_like(t)
+    for rise, fall in edges:
+        v = np.where((t >= rise) & (t < fall), VDD, v)
+    return v
+
+
+def test_held_rise_skips_glitch():
+    t = np.linspace(0, 60e-6, 60001)
+    v = pulses(t, [(0.3e-6, 0.7e-6), (23.6e-6, 60e-6)])
+    assert wf.first_held_rise(t, v, VDD / 2, 5e-6) == pytest.approx(23.6e-6, abs=2e-9)
+
+
+@pytest.mark.parametrize("first, second", [(3e-6, 6e-6), (6e-6, 3e-6)])
+def test_held_rise_takes_first_long_enough(first, second):
+    t = np.linspace(0, 60e-6, 60001)
+    v = pulses(t, [(10e-6, 10e-6 + first), (30e-6, 30e-6 + second)])
+    expected = 10e-6 if first >= 5e-6 else 30e-6
+    assert wf.first_held_rise(t, v, VDD / 2, 5e-6) == pytest.approx(expected, abs=2e-9)
+
+
+def test_held_rise_ignores_a_fall():
+    t = np.linspace(0, 60e-6, 60001)
+    v = VDD - pulses(t, [(10e-6, 60e-6)])
+    assert wf.first_held_rise(t, v, VDD / 2, 5e-6) is None
+
+
+def test_held_rise_too_near_the_end():
+    t = np.linspace(0, 60e-6, 60001)
+    v = pulses(t, [(57e-6, 60e-6)])
+    assert wf.first_held_rise(t, v, VDD / 2, 5e-6) is None
+
+
 # swing peaks
 
 @pytest.mark.parametrize("first, second", [(0.2, 0.3), (0.3, 0.2)])

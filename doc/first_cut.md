@@ -18,6 +18,27 @@ least tail VDS of a cycle. Run with `signoff sim signoff/phetank.toml headroom`,
 The stack closes at ss with 34 mV above the 0.15 V that the tail needs, so no fallback was used.
 The pairs use minimum channel length to get there (PMOS 0.84 V and lvt NMOS 0.54 V at 55 uA, ss, -40 C).
 
+## Clock squarer
+
+The squarer's pair takes the tank's common mode from 0.87 V at ss to 1.70 V at ff, and its output is AC
+coupled (CC, 2 pF) into an inverter that RF (0.6 MOhm) biases at its own threshold. A replica of that
+inverter, whose threshold therefore sits at the bias of Y, and a minimum inverter drive CLKOUT. CN (1 pF)
+at the inverter's input sets the self-bias loop's crossover.
+
+`tb/squarer_loop.sp` reads the loop's return ratio at its operating point, with the array at full code on
+the Q of 12 coil and a kit flip-flop on CLKOUT. It is run with `signoff sim signoff/phetank.toml
+squarer_loop --corner CORNER`, schematic:
+
+| Corner | Threshold (V) | Loop gain (dB) | Crossover (MHz) | Phase margin (deg) |
+| --- | --- | --- | --- | --- |
+| tt, 1.8 V, 27 C | 0.639 | 46.1 | 1.62 | 75.9 |
+| ss, 1.62 V, -40 C | 0.539 | 45.2 | 0.27 | 91.9 |
+| ff, 1.98 V, 85 C | 0.744 | 44.6 | 2.65 | 68.3 |
+
+The loop is not broken. The deck drives a 1 A AC current into the inverter's input in one copy of the
+circuit and into its output in another, and takes the inverter's transconductance as y21 - y12 of the
+resulting two-port, since the rest of the loop is reciprocal.
+
 ## CPU time
 
 One `whole` run at tt (280 us with the FSM, then two steady runs of 74 us for the code sweep) took
@@ -29,5 +50,5 @@ about 90 s of CPU on this machine, against the 3-minute budget. The whole `signo
 | Item | Departure | Reason |
 | --- | --- | --- |
 | bias_tree | Plain long-channel mirrors, no cascodes | First cut. The output currents move by about 7% between ss and ff. |
-| clock_squarer | DC-coupled pair and two inverters, without the AC coupling and the self-biased inverter | The self-biased squarer is not finished, so `squarer_stability` is pending. |
+| clock_squarer | The output buffer starts with a replica of the self-biased inverter, and CN sits at its input | The replica's threshold tracks the bias of Y over process, and CN holds the loop's phase margin. |
 | code sweep | Each steady run starts at full code for 10 us before its 4 us kick | The bias line charges its 9.8 pF capacitor in about 3.4 us after EN. |
