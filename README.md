@@ -22,22 +22,27 @@ loss instead of being sized for the worst coil.
 
 ## Results
 
-These rows come from `signoff run signoff/phetank.toml` on this revision, on the schematic (no layout
-is extracted yet), over the tt, ss and ff corners and coil Q of 4 and 12. The run ends SIGNOFF OPEN:
-every row that failed is listed in `signoff/pending` with its reason.
+These rows come from the `signoff run signoff/phetank.toml` that `.ci/run` made on a clean clone of
+commit 53764dd, on the schematic (no layout is extracted yet), over the tt, ss and ff corners, coil Q of
+4 and 12 and two mismatch samples a corner. The run ends SIGNOFF OPEN: every row that failed is listed in
+`signoff/pending` with its reason.
 
 | Row | Result (schematic) | Status |
 | --- | --- | --- |
 | works_typical | 1 at tt, Q of 4 and 12 | met |
+| works_every_corner | 1 at every corner and coil | met |
 | lock_time | 236.4 us | met |
-| amplitude | within 150 to 320 mV, 2 mismatch samples a corner | met |
+| amplitude | 175.6 to 209.7 mV, worst at ff, Q of 4, sample 2 | met |
 | frequency | -0.04 to -0.18 % | met |
-| supply_current | 37.1 uA at tt, Q of 12 | met |
-| startup | 0.15 us, which is a power-up glitch of COMP and not a real trip | met, to be redefined |
+| duty_cycle | 50.0 to 53.5 %, worst at ss, Q of 12, sample 1 | met |
+| supply_current | 36.8 uA at tt, Q of 12 | met |
+| clock_startup | 3.2 to 9.6 us, worst at ss, Q of 4 | met |
+| squarer_stability | 68.3 deg at ff, 75.9 at tt, 91.9 at ss | met |
 | lock_code | -2 LSB at ss, Q of 12 | pending |
-| duty_cycle, clock_startup, works_every_corner | clock lost at ff, Q of 4 | pending |
-| model_code, squarer_stability, FSM bench and flow rows | not built yet | pending |
-| current_lossy_coil (stretch) | 97.9 uA at ss, 85 C, Q of 4 | met |
+| startup | 68.0 us at ss, Q of 4, 30.8 at ss, Q of 12, 33.2 at tt, Q of 4 | pending |
+| model_code, FSM bench and flow rows | not built yet | pending |
+| current_lossy_coil (stretch) | 98.3 uA at ss, 85 C, Q of 4 | met |
+| phase_noise, array_area (stretch) | not built yet | not measured |
 
 ## Set up and run
 

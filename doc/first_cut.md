@@ -39,11 +39,15 @@ The loop is not broken. The deck drives a 1 A AC current into the inverter's inp
 circuit and into its output in another, and takes the inverter's transconductance as y21 - y12 of the
 resulting two-port, since the rest of the loop is reciprocal.
 
-## CPU time
+## CPU time and current
 
-One `whole` run at tt (280 us with the FSM, then two steady runs of 74 us for the code sweep) took
-about 90 s of CPU on this machine, against the 3-minute budget. The whole `signoff run` took about
-3 minutes of wall time on 8 cores.
+One `whole` run at tt with a Q of 12 (280 us with the FSM, then steady runs of 74 us at codes 14 and 15)
+took 99.9 s of CPU (79.2, 9.4 and 11.3 s) in the `.ci/run` of commit 53764dd, against the 3-minute
+budget. That whole CI run took 293 s of wall time on 8 cores.
+
+In the same run the supply current after lock at ff was 40.5 uA with a Q of 12 (code 15) and 97.9 uA
+with a Q of 4 (code 46), schematic. Finding R8 of the design review recorded 74 uA at ff with a Q of 12 and
+code 15 for the DC-coupled squarer of the first cut, most of it in that squarer's first inverter.
 
 ## Departures from the architecture
 
