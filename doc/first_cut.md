@@ -37,7 +37,9 @@ squarer_loop --corner CORNER`, schematic:
 
 The loop is not broken. The deck drives a 1 A AC current into the inverter's input in one copy of the
 circuit and into its output in another, and takes the inverter's transconductance as y21 - y12 of the
-resulting two-port, since the rest of the loop is reciprocal.
+resulting two-port, since the rest of the loop is reciprocal. That arithmetic lives in
+`tb/return_ratio.inc`, and `tests/test_return_ratio.py` checks it against a toy loop whose margin is
+computed from its admittance matrix.
 
 ## CPU time and current
 
