@@ -25,16 +25,8 @@ def run_toy(folder, **values):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "toy.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "toy.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
-    printed = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, flags=re.M))
-    return result.returncode, {name: float(value) for name, value in printed.items() if _is_number(value)}
-
-
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
+    printed = re.findall(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", result.stdout, flags=re.M | re.I)
+    return result.returncode, {name: float(value) for name, value in printed}
 
 
 def expected(gm, ro, co, rf, cn, cgd):
