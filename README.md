@@ -23,7 +23,7 @@ loss instead of being sized for the worst coil.
 ## Results
 
 These rows come from the `signoff run signoff/phetank.toml` that `.ci/run` made on a clean clone of
-commit 53764dd, on the schematic (no layout is extracted yet), over the tt, ss and ff corners, coil Q of
+commit 50c98ac, on the schematic (no layout is extracted yet), over the tt, ss and ff corners, coil Q of
 4 and 12 and two mismatch samples a corner. The run ends SIGNOFF OPEN: every row that failed is listed in
 `signoff/pending` with its reason.
 

@@ -44,8 +44,8 @@ computed from its admittance matrix.
 ## CPU time and current
 
 One `whole` run at tt with a Q of 12 (280 us with the FSM, then steady runs of 74 us at codes 14 and 15)
-took 99.9 s of CPU (79.2, 9.4 and 11.3 s) in the `.ci/run` of commit 53764dd, against the 3-minute
-budget. That whole CI run took 293 s of wall time on 8 cores.
+took 100.1 s of CPU (81.0, 9.4 and 9.7 s) in the `.ci/run` of commit 50c98ac, against the 3-minute
+budget. That whole CI run took 273 s of wall time on 8 cores.
 
 In the same run the supply current after lock at ff was 40.5 uA with a Q of 12 (code 15) and 97.9 uA
 with a Q of 4 (code 46), schematic. Finding R8 of the design review recorded 74 uA at ff with a Q of 12 and
