@@ -73,8 +73,8 @@ and found no fault there.
 Review of the first cut
 -----------------------
 
-The landed first cut was read as netlists and waveforms at all three corners, with probe decks on inner
-nodes. Its findings carry on the numbering. Rows whose fix is still open stand in ``signoff/pending``.
+The landed first cut was read as netlists and schematic waveforms of its ``signoff run`` at all three
+corners, with probe decks on inner nodes. Its findings carry on the numbering. Rows whose fix is still open stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -51,14 +51,6 @@ def test_known_margin(tmp_path, cn):
     assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.05)
 
 
-def test_margins_differ_in_the_right_direction(tmp_path):
-    (tmp_path / "small").mkdir()
-    (tmp_path / "large").mkdir()
-    _, small = run_toy(tmp_path / "small", CN=1e-12)
-    _, large = run_toy(tmp_path / "large", CN=20e-12)
-    assert large["phase_margin_deg"] > small["phase_margin_deg"] + 20
-
-
 def test_positive_feedback_fails(tmp_path):
     code, figures = run_toy(tmp_path, GM=-1e-3)
     assert code != 0

@@ -1,8 +1,8 @@
 # First-cut status
 
 The whole circuit (all five leaves as transistors, the kit buffers and the calibration FSM in d_cosim)
-calibrates and holds its swing at the typical corner at both coil Q values. The figures below come from
-the schematic, in `signoff run signoff/phetank.toml` of this revision.
+calibrates and holds its swing at every corner and both coil Q values. Every figure below comes from the
+schematic, and each table or paragraph names the run that made it.
 
 ## Array headroom
 

@@ -7,6 +7,7 @@ schematic at each corner, gave 31 deg of phase margin at tt and 30 deg at ff, wi
 
 Cause: the inverter's output pole, set by RF and its own capacitance, sat below the loop's crossover.
 
-Fix: CN (1 pF) from N to VSS brings the crossover down to 1.6 MHz at tt and 2.6 MHz at ff, a shorter RF
-(0.6 MOhm) lifts the output pole, and 2 um long inverter devices lower its transconductance. In `signoff sim signoff/phetank.toml squarer_loop` of the
-committed schematic the margin is now 68 deg or more at every corner.
+Fix: CN (1 pF) from N to VSS lowers the crossover, a shorter RF (0.6 MOhm) lifts the output pole, and
+2 um long inverter devices lower its transconductance. In `signoff sim signoff/phetank.toml squarer_loop`
+of the committed schematic the crossover is 1.6 MHz at tt and 2.6 MHz at ff, and the margin is 68 deg or
+more at every corner.
