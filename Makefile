@@ -6,13 +6,15 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 LEAVES := gm_array bias_tree peak_detector comparator clock_squarer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/phetank.toml
+DESIGN := tb/design.toml
 PYTHON ?= python3
 CORNER ?= tt
 Q ?= 12
+JOBS ?= 4
 
-.PHONY: all netlists fsm test smoke whole headroom signoff check clean
+.PHONY: all netlists layout fsm test smoke whole headroom trials offset crossings signoff check clean
 
-all: netlists build/kitcells.spice fsm
+all: netlists layout build/kitcells.spice fsm
 
 # netlist each xschem leaf as a subcircuit
 netlists: $(NETLISTS)
@@ -21,6 +23,13 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+# draw the gm_array layout with the kit's device generators
+layout: build/gds/gm_array.gds
+
+build/gds/gm_array.gds: layout/gm_array.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 
 # copy the kit cells that the core and its benches use
 build/kitcells.spice: $(KIT_CELLS)
@@ -53,6 +62,44 @@ whole: all
 # array operating point at full code, ss, -40 C, 1.62 V
 headroom: all
 	signoff sim $(CONFIG) headroom --corner ss
+
+# trial margins against the steady margins of their codes
+trials: all
+	signoff sim $(DESIGN) trials --corner $(CORNER) --at coil_q=$(Q) --out build/trials/$(CORNER)_q$(Q)
+
+# detector and comparator trip over 30 mismatch samples at tt
+offset: all
+	signoff sim $(DESIGN) offset --corner tt -j $(JOBS) --out build/offset
+	@cat build/offset/spec/table.md
+
+# each block's shortest bench at the crossings, one run a folder so that they can go side by side
+CROSSINGS := ss_cold_passives_low ff_hot_passives_high
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),build/crossings/$(corner)/whole_q4 build/crossings/$(corner)/whole_q12 \
+  build/crossings/$(corner)/squarer_loop build/crossings/$(corner)/headroom build/crossings/$(corner)/disabled)
+
+# run one bench at one crossing, nominal, on one core
+crossing = @mkdir -p $(@D); signoff sim $(DESIGN) $(1) --corner $* --samples 0 -j 1 --out $@ > $@.log 2>&1; \
+  status=$$?; mkdir -p $@; mv $@.log $@/sim.log; exit $$status
+
+crossings: all
+	rm -rf build/crossings
+	@$(MAKE) --no-print-directory -j$(JOBS) $(CROSSING_RUNS)
+	@grep -h ' = \|: ' $(addsuffix /sim.log,$(CROSSING_RUNS)) | grep -v '^whole:' || true
+
+build/crossings/%/whole_q4:
+	$(call crossing,whole --at coil_q=4)
+
+build/crossings/%/whole_q12:
+	$(call crossing,whole --at coil_q=12)
+
+build/crossings/%/squarer_loop:
+	$(call crossing,squarer_loop)
+
+build/crossings/%/headroom:
+	$(call crossing,headroom)
+
+build/crossings/%/disabled:
+	$(call crossing,disabled)
 
 signoff: all
 	signoff run $(CONFIG)

@@ -95,38 +95,79 @@ corners, with probe decks on inner nodes. Its findings carry on the numbering. R
      - Rows duty_cycle, clock_startup and works_every_corner at every corner and sample, and row
        squarer_stability (``tb/squarer_loop.sp``).
    * - R9
-     - Row startup was met on a COMP glitch at 0.15 us. The first COMP rise that lasts comes 23.6 to
-       68.1 us after EN, because REF starts near 1.6 V and falls at about 0.03 V/us.
+     - Row startup was met on a COMP glitch at 0.15 us. The first COMP rise that lasts came 23.6 to
+       68.1 us after EN, because REF started near 1.6 V and fell at about 0.03 V/us.
      - serious
-     - ``startup_us`` is now EN to the first COMP rise held for 5 us. The detector's start is not mended
-       yet.
-     - Row startup, pending.
+     - ``startup_us`` is EN to the first COMP rise held for 5 us. The detector's bleeds are four times
+       stronger on units of 4/10, and a MIM from a delayed EN lifts their bias node as the tree lets go
+       of it, so HOLD, REF and DET settle within a few us of the tails turning on. The comparator holds
+       its output low until about 4 us after its bias comes up.
+     - Row startup at every corner and coil.
    * - R10
      - The lock code is biased low at a Q of 12 (-2 LSB at ss), because each trial decides about 5 us
        behind the swing through the detector filter and the comparator delay.
      - serious
-     - Open.
-     - Row lock_code, pending.
+     - A comparator that answers in 0.8 to 0.9 us at 3 mV of overdrive, the faster bleeds of R9, and a
+       2-clock kick with a 28-clock trial, reviewed below as R15. ``make trials`` prints each trial's
+       margin at its last sample against the steady margin at its code, and the tables are in
+       ``doc/corners.md``.
+     - Row lock_code at every corner and coil, and ``make trials``.
    * - R11
      - The bias tree has plain mirrors where the specification asks for a cascoded tree.
      - moderate
-     - Open.
-     - ``make headroom``, to be repeated with the cascoded tree.
+     - Low-voltage cascoded NMOS and PMOS mirrors of single-finger units. The NBIAS_ARRAY reference
+       holds its mirror device at the tail's VDS of about 0.18 V, and a start-up follower charges the
+       9.8 pF line within 1 to 4 us of EN.
+     - ``make headroom`` at ss, repeated (tail VDS 0.173 V), and ``tb/bias_tree.sp``.
    * - R12
      - The FSM's unused state encodings never exit, and with EN high from the start every output stays
        unknown.
      - moderate
-     - Open.
-     - The FSM smoke test, to be extended.
+     - Unused encodings return to the start of a search. The README's port table says that EN must be
+       held low while the supply comes up.
+     - The FSM smoke test forces each unused encoding while locked and expects a fresh search, and it
+       starts with EN low from power-up.
    * - R13
      - EN low does not turn the macro off, with 3.2 uA at tt and 6.9 uA at ff 60 us after EN falls.
      - moderate
-     - Partly. The new squarer's inverters sit on footers that the squarer's own bias gates, so they are
-       cut with the bias tree. COMP and the other floating nodes are open, and the disabled current is
-       not recorded yet.
-     - A transient with EN low, to be recorded in doc/.
+     - EN low pulls the comparator's bias, tail, gain node and output, the squarer's pair outputs and
+       inverter nodes, and every bias line to the rail that turns its load off. ITH is left to REF
+       (see ``doc/failures/threshold_pulldown.md``).
+     - Row disabled_current (``tb/disabled.sp``) at every corner, and the planted fault that pulls ITH
+       down.
    * - R14
      - The pending list and the README understated the ff failures.
      - moderate
      - Each pending reason names every failing corner and coil with its figure.
      - ``signoff/pending`` and the README table, taken from the run that the README names.
+
+Review of the kick change
+-------------------------
+
+Finding R10's fix shortens the kick from 4 to 2 clocks and lengthens the trial from 26 to 28 clocks, so a
+trial still dwells 30 us and LOCKED now rises 235 clocks after EN. The change was worked through the cases
+that the first review had checked for the 4-clock kick, with the trial runs of ``make trials`` and the
+probe decks of the whole circuit (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Case worked
+     - Severity
+     - Finding
+     - Covered by
+   * - R15
+     - After a failed trial the swing must regrow within the kick. In ``make trials`` at ss with a Q of
+       12 the least swing at a trial's end was 105.6 mV (code 8), and the 2-clock kick took it to
+       301.6 mV, above the 198.6 mV that the next code (12) settled to. At ss with a Q of 4 the kick
+       after code 32 (169.3 mV) reached only 274.9 mV, below the 286.7 mV at which code 48 settled, so
+       that trial approached its steady swing from below.
+     - minor
+     - Accepted. At a Q of 4 the swing settles within a few us, and that trial's margin at its last
+       sample was 16.5 mV against 16.7 mV steady. At a Q of 12, where settling is slow, full code
+       lifts the swing well above every trial's steady level. No trial in these runs collapsed the
+       swing.
+     - Row lock_code, ``make trials`` (tables in ``doc/corners.md``), and the smoke test's lock time of
+       235 clocks.

@@ -2,7 +2,22 @@
 
 `timescale 1ns / 1ps
 
-module cal_fsm (
+package cal_fsm_pkg;
+
+  typedef enum logic [2:0] {
+    START,
+    KICK,
+    TRIAL,
+    LAST_KICK,
+    SETTLE,
+    HOLD
+  } state_t;
+
+endpackage
+
+module cal_fsm
+  import cal_fsm_pkg::*;
+(
   input  logic       clk,
   input  logic       en,
   input  logic       comp,
@@ -13,21 +28,13 @@ module cal_fsm (
 
   localparam logic [5:0] FULL_CODE      = 6'd63;
   localparam logic [4:0] START_CLOCKS   = 5'd30;
-  localparam logic [4:0] KICK_CLOCKS    = 5'd4;
-  localparam logic [4:0] TRIAL_CLOCKS   = 5'd26;
+  // Kick for 2 clocks only, because a longer kick leaves more swing to settle at a Q of 12
+  localparam logic [4:0] KICK_CLOCKS    = 5'd2;
+  localparam logic [4:0] TRIAL_CLOCKS   = 5'd28;
   localparam logic [4:0] SAMPLE_CLOCKS  = 5'd8;
-  // Settle 21 clocks on the lock code so that LOCKED rises 237 clocks after EN
+  // Settle 21 clocks on the lock code so that LOCKED rises 235 clocks after EN
   localparam logic [4:0] SETTLE_CLOCKS  = 5'd21;
   localparam logic [6:0] LOCK_OFFSET    = 7'd2;
-
-  typedef enum logic [2:0] {
-    START,
-    KICK,
-    TRIAL,
-    LAST_KICK,
-    SETTLE,
-    HOLD
-  } state_t;
 
   logic       en_meta;
   logic       rst_n;
@@ -144,8 +151,20 @@ module cal_fsm (
         end
       end
 
-      default: begin
+      HOLD: begin
         count_next = count;
+      end
+
+      // Return from an unused encoding to the start of a search
+      default: begin
+        state_next     = START;
+        count_next     = '0;
+        bit_index_next = 3'd5;
+        result_next    = '0;
+        pass_next      = 1'b0;
+        code_next      = FULL_CODE;
+        locked_next    = 1'b0;
+        saturated_next = 1'b0;
       end
     endcase
   end

@@ -17,12 +17,12 @@ xcodebuf5 CODE5 VSS VSS VDD VDD CODE5_B sky130_fd_sc_hd__buf_1
 xarray VDD VSS COILP COILN NBIAS_ARRAY CODE0_B CODE1_B CODE2_B CODE3_B CODE4_B CODE5_B gm_array
 
 * amplitude sense
-xdet VDD VSS COILP COILN IDET DET REF peak_detector
-xcmp VDD VSS DET REF ICMP ITH COMP_RAW comparator
+xdet VDD VSS EN COILP COILN IDET DET REF peak_detector
+xcmp VDD VSS EN DET REF ICMP ITH COMP_RAW comparator
 xcompbuf COMP_RAW VSS VSS VDD VDD COMP sky130_fd_sc_hd__buf_1
 
 * output clock
-xsq VDD VSS COILP COILN ISQ CLKOUT clock_squarer
+xsq VDD VSS EN COILP COILN ISQ CLKOUT clock_squarer
 
 * estimated wire loads
 * Pads to the array and the taps of detector and squarer run about 300 um.

@@ -4,7 +4,7 @@
 
 module cal_fsm_smoke;
 
-  localparam int LOCK_CLOCKS = 237;
+  localparam int LOCK_CLOCKS = 235;
   localparam int LOCK_SLACK  = 2;
   localparam int TIMEOUT     = 300;
 
@@ -88,7 +88,7 @@ module cal_fsm_smoke;
   initial begin
     $display("cal_fsm smoke test");
 
-    // Start EN unknown so that its fall resets the FSM
+    // Hold EN low from power-up, as the macro requires, so that its fall from unknown resets the FSM
     #10;
 
     run_case(0);
@@ -111,6 +111,27 @@ module cal_fsm_smoke;
     check(!locked && code != 6'd63, "searching before the drop");
     disable_fsm();
     run_case(45);
+
+    // Force each unused state encoding while locked, then expect a fresh search
+    for (int encoding = 6; encoding < 8; encoding++) begin
+      int clocks;
+
+      $display("unused state %0d while locked, trip 45", encoding);
+      @(negedge clk);
+      force dut.state = cal_fsm_pkg::state_t'(encoding[2:0]);
+      #1;
+      release dut.state;
+      @(posedge clk);
+      #1;
+      check(dut.state == cal_fsm_pkg::START && code == 6'd63 && !locked, "start after an unused state");
+      clocks = 0;
+      while (!locked && clocks < TIMEOUT) begin
+        @(posedge clk);
+        #1;
+        clocks++;
+      end
+      check(locked && code == 6'd46, "lock after an unused state");
+    end
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) begin

@@ -14,7 +14,7 @@ lcoil coilp coiln 100u
 rcoil coilp coiln 7.52k
 cpadp coilp 0 3p
 cpadn coiln 0 3p
-xsq vdd 0 coilp coiln isq clkout clock_squarer
+xsq vdd 0 en coilp coiln isq clkout clock_squarer
 xload clkout 0 0 0 vdd vdd loadq sky130_fd_sc_hd__dfxtp_1
 .ends
 

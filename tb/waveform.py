@@ -169,3 +169,30 @@ def settle_time(t, v, period, vdd, tolerance=0.05, low=0.1, high=0.9):
 def sample(t, v, times):
     """Values of v at the given times."""
     return np.interp(np.asarray(times, dtype=float), t, v)
+
+
+def code_word(data, vdd, bits=6):
+    """CODE as an integer at every time point, from the saved v(codeN) vectors."""
+    word = np.zeros(len(data["time"]), dtype=int)
+    for bit in range(bits):
+        name = f"v(code{bit})"
+        if name not in data:
+            raise WaveformError(f"{name} was not saved")
+        word += (np.asarray(data[name]) > vdd / 2).astype(int) << bit
+    return word
+
+
+def trials(t, code, full=63):
+    """Each stretch of a code other than FULL that returns to FULL, as (start, end, code)."""
+    found = []
+    start = None
+    for index in range(1, len(t)):
+        if code[index - 1] == full and code[index] != full:
+            start = index
+        elif start is not None and code[index - 1] != full and code[index] == full:
+            held = code[start:index]
+            if np.any(held != held[0]):
+                raise WaveformError(f"the code changes within the trial at {t[start]:.3e} s")
+            found.append((t[start], t[index], int(held[0])))
+            start = None
+    return found

@@ -25,7 +25,7 @@ IREF_SHUNT = 100e6
 # calibration timing
 WHOLE_STOP = 280e-6
 START_US = 10
-KICK_US = 4
+KICK_US = 2
 TRIAL_US = 60
 SAMPLES = 8
 TRIP_HOLD = 5e-6
@@ -216,9 +216,9 @@ def main():
     reference = 1 / (2 * math.pi * math.sqrt(COIL_L * (COIL_C + PAD_C / 2)))
     figures["frequency_error_pct"] = 100 * (frequency / reference - 1)
     period = 1 / frequency
+    # IREF and its shunt are fed from the bench's VDD source, so i(vdd) already holds them
     supply = -wf.mean_over_periods(t, data["i(vdd)"], period, stop, window)
-    reference_current = IREF + wf.mean_over_periods(t, (vdd - data["v(iref)"]) / IREF_SHUNT, period, stop, window)
-    figures["supply_current_ua"] = (supply + reference_current) * 1e6
+    figures["supply_current_ua"] = supply * 1e6
 
     # judge the output clock
     try:

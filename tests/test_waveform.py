@@ -155,3 +155,40 @@ def test_clock_that_stops_never_settles():
     t = np.linspace(0, 40e-6, 400001)
     v = np.where(t < 30e-6, square(t, 1e6, 0.5, delay=0.2e-6), 0.0)
     assert wf.settle_time(t, v, 1e-6, VDD) is None
+
+
+def schedule(steps, stop, dt=0.1e-6):
+    """A code word held in steps of (start time, code)."""
+    t = np.arange(0, stop, dt)
+    code = np.zeros(len(t), dtype=int)
+    for start, value in steps:
+        code[t >= start - 1e-12] = value
+    return t, code
+
+
+def test_trials_found_in_order():
+    t, code = schedule([(0, 63), (10e-6, 32), (20e-6, 63), (24e-6, 48), (34e-6, 63), (38e-6, 50)], 60e-6)
+    found = wf.trials(t, code)
+    assert [value for _, _, value in found] == [32, 48]
+    assert found[0][0] == pytest.approx(10e-6) and found[0][1] == pytest.approx(20e-6)
+    assert found[1][0] == pytest.approx(24e-6) and found[1][1] == pytest.approx(34e-6)
+
+
+def test_trial_with_a_changing_code_fails():
+    t, code = schedule([(0, 63), (10e-6, 32), (15e-6, 33), (20e-6, 63)], 30e-6)
+    with pytest.raises(wf.WaveformError):
+        wf.trials(t, code)
+
+
+def test_code_word_weights_bits():
+    t = np.linspace(0, 1e-6, 5)
+    data = {"time": t}
+    for bit in range(6):
+        data[f"v(code{bit})"] = np.full(len(t), 1.8 if bit in (1, 4) else 0.0)
+    assert np.all(wf.code_word(data, 1.8) == 18)
+
+
+def test_code_word_needs_every_bit():
+    data = {"time": np.linspace(0, 1e-6, 5), "v(code0)": np.zeros(5)}
+    with pytest.raises(wf.WaveformError):
+        wf.code_word(data, 1.8)

@@ -10,6 +10,7 @@ inverter that RF biases at its own threshold, and a replica of that inverter and
 inverter square the result.} -560 -940 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -560 -720 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -560 -690 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -560 -675 0 0 {name=p7 lab=EN}
 C {devices/ipin.sym} -560 -660 0 0 {name=p3 lab=INP}
 C {devices/ipin.sym} -560 -630 0 0 {name=p4 lab=INN}
 C {devices/ipin.sym} -560 -600 0 0 {name=p5 lab=IBIAS}
@@ -326,3 +327,83 @@ C {devices/lab_pin.sym} 1880 -500 0 0 {name=lmonb lab=Z}
 C {devices/lab_pin.sym} 1920 -470 0 1 {name=lmonc lab=VSS}
 C {devices/lab_pin.sym} 1920 -500 0 1 {name=lmond lab=VSS}
 T {Matches MOP.} 1940 -480 0 0 0.2 0.2 {}
+T {Disable} 2300 -820 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -700 0 0 {name=MEX1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -730 0 1 {name=lmex1a lab=VDD}
+C {devices/lab_pin.sym} 2280 -700 0 0 {name=lmex1b lab=EN}
+C {devices/lab_pin.sym} 2320 -670 0 1 {name=lmex1c lab=X1}
+C {devices/lab_pin.sym} 2320 -700 0 1 {name=lmex1d lab=VDD}
+T {EN low pulls the nodes that the cut bias} 2340 -680 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -700 0 0 {name=MEX2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 -730 0 1 {name=lmex2a lab=VDD}
+C {devices/lab_pin.sym} 2580 -700 0 0 {name=lmex2b lab=EN}
+C {devices/lab_pin.sym} 2620 -670 0 1 {name=lmex2c lab=X2}
+C {devices/lab_pin.sym} 2620 -700 0 1 {name=lmex2d lab=VDD}
+T {leaves floating to VDD, where every} 2640 -680 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -450 0 0 {name=MEY
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -480 0 1 {name=lmeya lab=VDD}
+C {devices/lab_pin.sym} 2280 -450 0 0 {name=lmeyb lab=EN}
+C {devices/lab_pin.sym} 2320 -420 0 1 {name=lmeyc lab=Y}
+C {devices/lab_pin.sym} 2320 -450 0 1 {name=lmeyd lab=VDD}
+T {device they drive is off. RF then} 2340 -430 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -450 0 0 {name=MEZ
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 -480 0 1 {name=lmeza lab=VDD}
+C {devices/lab_pin.sym} 2580 -450 0 0 {name=lmezb lab=EN}
+C {devices/lab_pin.sym} 2620 -420 0 1 {name=lmezc lab=Z}
+C {devices/lab_pin.sym} 2620 -450 0 1 {name=lmezd lab=VDD}
+T {takes N to VDD and OUT sits low.} 2640 -430 0 0 0.2 0.2 {}

@@ -21,7 +21,7 @@ C {devices/ipin.sym} -560 -120 0 0 {name=p11 lab=CODE5}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -560 0 0 {name=MPA
 W=378
 L=0.15
-nf=63
+nf=21
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -36,11 +36,11 @@ C {devices/lab_pin.sym} -380 -590 0 1 {name=lpaa lab=VDD}
 C {devices/lab_pin.sym} -420 -560 0 0 {name=lpab lab=COILN}
 C {devices/lab_pin.sym} -380 -530 0 1 {name=lpac lab=COILP}
 C {devices/lab_pin.sym} -380 -560 0 1 {name=lpad lab=VDD}
-T {63 units of 6/0.15. Minimum L holds VSG near 0.84 V at 55 uA, ss, -40 C.} -360 -540 0 0 0.2 0.2 {}
+T {21 fingers of 18/0.15. Minimum L holds VSG near 0.84 V at 55 uA, ss, -40 C.} -360 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -440 0 0 {name=MPB
 W=378
 L=0.15
-nf=63
+nf=21
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

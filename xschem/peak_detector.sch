@@ -7,6 +7,7 @@ E {}
 T {Peak detector} -560 -1000 0 0 0.6 0.6 {}
 C {devices/iopin.sym} -560 -900 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -560 -870 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -560 -855 0 0 {name=p10 lab=EN}
 C {devices/ipin.sym} -560 -840 0 0 {name=p3 lab=COILP}
 C {devices/ipin.sym} -560 -810 0 0 {name=p4 lab=COILN}
 C {devices/ipin.sym} -560 -780 0 0 {name=p5 lab=IBIAS}
@@ -127,8 +128,8 @@ T {1.5 pF. With RF and the comparator
 gate about 1.8 us, which leaves 0.5 mV
 ripple.} 540 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -120 0 0 {name=MB
-W=8
-L=20
+W=4
+L=10
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,14 +145,14 @@ C {devices/lab_pin.sym} -180 -150 0 1 {name=l28 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} -220 -120 0 0 {name=l29 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} -180 -90 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -180 -120 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {IBIAS diode, two units of 8/20.
+T {IBIAS diode, two units of 4/10.
 Moderate inversion keeps the bleeds
 working at 0.15 V.} -260 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -120 0 0 {name=MBD
-W=8
-L=20
+W=4
+L=10
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -165,12 +166,14 @@ C {devices/lab_pin.sym} 220 -150 0 1 {name=l32 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 180 -120 0 0 {name=l33 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 220 -90 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -120 0 1 {name=l35 sig_type=std_logic lab=VSS}
-T {One unit, 0.125 uA bleed.} 140 -60 0 0 0.2 0.2 {}
+T {Four units, 0.5 uA bleed. HOLD and DET
+slew 0.14 V/us, so they settle within a
+few us after the tank's common mode falls.} 140 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -120 0 0 {name=MBR
-W=8
-L=20
+W=4
+L=10
 nf=1
-mult=3
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -184,7 +187,93 @@ C {devices/lab_pin.sym} 620 -150 0 1 {name=l36 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 580 -120 0 0 {name=l37 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 620 -90 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -120 0 1 {name=l39 sig_type=std_logic lab=VSS}
-T {Three units, 0.375 uA. ITH takes 0.25
+T {Six units, 0.75 uA. ITH takes 0.25
 uA, so MFR runs at the MFP current.
 Its error counts three times, hence
 the large units.} 540 -60 0 0 0.2 0.2 {}
+T {Bias kick} 1100 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=MPE1
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -230 0 1 {name=lmpe1a lab=VDD}
+C {devices/lab_pin.sym} 1080 -200 0 0 {name=lmpe1b lab=EN}
+C {devices/lab_pin.sym} 1120 -170 0 1 {name=lmpe1c lab=ENB}
+C {devices/lab_pin.sym} 1120 -200 0 1 {name=lmpe1d lab=VDD}
+T {Delays EN past the bias tree's} 1140 -180 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -60 0 0 {name=MNE1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -90 0 1 {name=lmne1a lab=ENB}
+C {devices/lab_pin.sym} 1080 -60 0 0 {name=lmne1b lab=EN}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=lmne1c lab=VSS}
+C {devices/lab_pin.sym} 1120 -60 0 1 {name=lmne1d lab=VSS}
+T {release of IBIAS.} 1140 -40 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPE2
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -230 0 1 {name=lmpe2a lab=VDD}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=lmpe2b lab=ENB}
+C {devices/lab_pin.sym} 1420 -170 0 1 {name=lmpe2c lab=END}
+C {devices/lab_pin.sym} 1420 -200 0 1 {name=lmpe2d lab=VDD}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -60 0 0 {name=MNE2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -90 0 1 {name=lmne2a lab=END}
+C {devices/lab_pin.sym} 1380 -60 0 0 {name=lmne2b lab=ENB}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=lmne2c lab=VSS}
+C {devices/lab_pin.sym} 1420 -60 0 1 {name=lmne2d lab=VSS}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -120 0 0 {name=CK model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+N 1700 -150 1700 -180 {lab=IBIAS}
+C {devices/lab_pin.sym} 1700 -180 0 1 {name=lcka sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 1700 -90 0 1 {name=lckb sig_type=std_logic lab=END}
+T {3.2 pF. The rise of END lifts IBIAS to about the bleeds' VGS,
+which 0.25 uA alone would take 10 us to charge. A step
+above it relaxes through the diode in a few us.} 1740 -100 0 0 0.2 0.2 {}

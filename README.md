@@ -70,7 +70,7 @@ make check
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | COILP, COILN | analog | Coil terminals |
 | IREF | input | 2 uA reference current sunk by the macro |
-| EN | input | High enables. Low resets the FSM and cuts every bias |
+| EN | input | High enables. Low resets the FSM and cuts every bias. Hold EN low while the supply comes up, because EN low is the FSM's only reset |
 | CLK | input | 1 MHz calibration clock |
 | CLKOUT | output | Squared oscillator clock |
 | CODE[5:0] | output | Negative-gm code in use |
@@ -83,8 +83,9 @@ make check
 | --- | --- |
 | `xschem/` | Leaf schematics: gm_array, bias_tree, peak_detector, comparator, clock_squarer |
 | `spice/` | `phetank_core`, which joins the leaves, and the FSM's d_cosim fragment |
+| `layout/` | Magic script that draws gm_array |
 | `rtl/` | Calibration FSM in SystemVerilog |
-| `tb/` | Benches and their measurement code |
+| `tb/` | Benches, their measurement code and `design.toml`, the configuration of the design runs outside CI |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests of the measurement code, with their inputs in `tests/cases/` |
 | `doc/` | Design notes, the design review and the design failures met on the way |

@@ -1,5 +1,9 @@
 # First-cut status
 
+This page records the first cut as it landed. The corners and the drawn array are in
+[corners.md](corners.md), where the bias tree is cascoded and the detector, comparator and calibration
+sequence are mended.
+
 The whole circuit (all five leaves as transistors, the kit buffers and the calibration FSM in d_cosim)
 calibrates and holds its swing at every corner and both coil Q values. Every figure below comes from the
 schematic, and each table or paragraph names the run that made it.
@@ -55,6 +59,5 @@ code 15 for the DC-coupled squarer of the first cut, most of it in that squarer'
 
 | Item | Departure | Reason |
 | --- | --- | --- |
-| bias_tree | Plain long-channel mirrors, no cascodes | First cut. The output currents move by about 7% between ss and ff. |
 | clock_squarer | The output buffer starts with a replica of the self-biased inverter, and CN sits at its input | The replica's threshold tracks the bias of Y over process, and CN holds the loop's phase margin. |
-| code sweep | Each steady run starts at full code for 10 us before its 4 us kick | The bias line charges its 9.8 pF capacitor in about 3.4 us after EN. |
+| code sweep | Each steady run starts at full code for 10 us before its kick | The bias line charges its 9.8 pF capacitor in a few us after EN. |
