@@ -23,30 +23,37 @@ loss instead of being sized for the worst coil.
 ## Results
 
 These rows come from the `signoff run signoff/phetank.toml` that `.ci/run` made on a clean clone of
-commit 50c98ac, on the schematic (no layout is extracted yet), over the tt, ss and ff corners, coil Q of
-4 and 12 and two mismatch samples a corner. The run ends SIGNOFF OPEN: every row that failed is listed in
-`signoff/pending` with its reason.
+commit 860cfc9, over the tt, ss and ff corners, coil Q of 4 and 12 and two mismatch samples a corner.
+In every run gm_array is its extracted layout (capacitance only) and the other four leaves are their
+schematics. signoff labels such rows "schematic" because those four leaves have no layout, so this table
+says "extracted array". The run ends SIGNOFF OPEN: every row that failed is listed in `signoff/pending`.
 
-| Row | Result (schematic) | Status |
+| Row | Result (extracted array) | Status |
 | --- | --- | --- |
 | works_typical | 1 at tt, Q of 4 and 12 | met |
 | works_every_corner | 1 at every corner and coil | met |
-| lock_time | 236.4 us | met |
-| amplitude | 175.6 to 209.7 mV, worst at ff, Q of 4, sample 2 | met |
-| frequency | -0.04 to -0.18 % | met |
-| duty_cycle | 50.0 to 53.5 %, worst at ss, Q of 12, sample 1 | met |
-| supply_current | 36.8 uA at tt, Q of 12 | met |
-| clock_startup | 3.2 to 9.6 us, worst at ss, Q of 4 | met |
-| squarer_stability | 68.3 deg at ff, 75.9 at tt, 91.9 at ss | met |
-| lock_code | -2 LSB at ss, Q of 12 | pending |
-| startup | 68.0 us at ss, Q of 4, 30.8 at ss, Q of 12, 33.2 at tt, Q of 4 | pending |
+| lock_time | 234.4 us | met |
+| amplitude | 202.4 to 311.5 mV, highest at ss, Q of 12, sample 1 | met |
+| lock_code | 0 LSB at every corner and coil | met |
+| frequency | -0.06 to -0.22 % | met |
+| duty_cycle | 48.6 to 52.6 %, worst at ss, Q of 12, sample 2 | met |
+| supply_current | 38.9 uA at tt, Q of 12 | met |
+| startup | 5.0 to 7.8 us, worst at tt, Q of 4 | met |
+| clock_startup | 1.3 to 5.5 us, worst at ss, Q of 4 | met |
+| squarer_stability | 68.2 deg at ff, 92.1 at ss | met |
+| disabled_current (own row) | 0.013 to 0.331 uA, worst at ff | met |
 | model_code, FSM bench and flow rows | not built yet | pending |
-| current_lossy_coil (stretch) | 98.3 uA at ss, 85 C, Q of 4 | met |
-| phase_noise, array_area (stretch) | not built yet | not measured |
+| current_lossy_coil (stretch) | 103.8 uA at ss, 85 C, Q of 4 | met |
+| array_area (stretch) | 10831 um2 | measured |
+| phase_noise (stretch) | not built yet | not measured |
+
+`signoff run signoff/gm_array.toml` in the same CI run ends SIGNOFF PASS: DRC clean, LVS matched, the
+array's own row (swing at full code on a Q of 4 coil, at least 265 mV) met at every corner, and the planted
+layout fault caught by LVS. `doc/corners.md` has the crossing runs, the trial margins and the offset.
 
 ## Set up and run
 
-You need the tools of this machine's image on your PATH (xschem, ngspice 45, Icarus Verilog,
+You need the tools of this machine's image on your PATH (xschem, Magic, ngspice 45, Icarus Verilog,
 Yosys, OpenROAD), the sky130A PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the
 sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`.
@@ -56,6 +63,15 @@ Build the netlists and the FSM, then run the whole circuit once at the typical c
 ```
 make whole CORNER=tt Q=12
 ```
+
+Other design runs, outside CI, use `tb/design.toml`:
+
+| Target | Runs |
+| --- | --- |
+| `make layout` | Draws gm_array into `build/gds/gm_array.gds` with Magic |
+| `make trials CORNER=ss Q=12` | Each calibration trial's margin against the steady margin at its code |
+| `make offset` | Detector and comparator trip over 30 mismatch samples at tt |
+| `make crossings` | Each block's shortest bench at the two crossings, side by side (`JOBS=4`) |
 
 Build everything, run the tests and sign off every configuration (this is what CI runs):
 
@@ -87,5 +103,5 @@ make check
 | `rtl/` | Calibration FSM in SystemVerilog |
 | `tb/` | Benches, their measurement code and `design.toml`, the configuration of the design runs outside CI |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tests of the measurement code, with their inputs in `tests/cases/` |
+| `tests/` | Tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Design notes, the design review and the design failures met on the way |

@@ -62,18 +62,18 @@ comparator's offset, so the slower one was kept and the calibration's kick was s
 
 `make trials CORNER=... Q=...` runs the whole circuit with the comparator's inputs saved, then holds each
 trial's code in a run of its own. It prints each trial's margin (DET less the threshold node ITH) at its
-last sample against the steady margin at that code. A positive margin trips. Schematic array, 2-clock
-kick:
+last sample against the steady margin at that code. A positive margin trips. 2-clock kick, schematic
+array except where marked:
 
-| Trial | tt, Q of 12 | ss, Q of 12 | ss, Q of 4 |
-| --- | --- | --- | --- |
-| 1 | code 32: 153.5 / 151.3 mV | code 32: 161.1 / 158.4 mV | code 32: -21.5 / -21.6 mV |
-| 2 | code 16: 18.8 / 17.6 | code 16: 17.4 / 16.7 | code 48: 16.5 / 16.7 |
-| 3 | code 8: -24.8 / -27.6 | code 8: -33.9 / -35.6 | code 40: -4.3 / -3.8 |
-| 4 | code 12: -8.9 / -9.1 | code 12: -13.2 / -13.3 | code 44: 5.1 / 6.0 |
-| 5 | code 14: 3.4 / 3.5 | code 14: 1.1 / 0.4 | code 42: 0.1 / 1.0 |
-| 6 | code 13: -2.5 / -3.0 | code 13: -5.8 / -6.7 | code 41: -2.0 / -1.4 |
-| Decisions unlike the steady ones | 0 | 0 | 0 |
+| Trial | tt, Q of 12 | ss, Q of 12 | ss, Q of 4 | ff, Q of 4 (extracted) |
+| --- | --- | --- | --- | --- |
+| 1 | code 32: 153.5 / 151.3 mV | code 32: 161.1 / 158.4 mV | code 32: -21.5 / -21.6 mV | code 32: -10.6 / -10.7 |
+| 2 | code 16: 18.8 / 17.6 | code 16: 17.4 / 16.7 | code 48: 16.5 / 16.7 | code 48: 21.6 / 21.6 |
+| 3 | code 8: -24.8 / -27.6 | code 8: -33.9 / -35.6 | code 40: -4.3 / -3.8 | code 40: 3.8 / 3.9 |
+| 4 | code 12: -8.9 / -9.1 | code 12: -13.2 / -13.3 | code 44: 5.1 / 6.0 | code 36: -3.9 / -3.9 |
+| 5 | code 14: 3.4 / 3.5 | code 14: 1.1 / 0.4 | code 42: 0.1 / 1.0 | code 38: -0.3 / -0.1 |
+| 6 | code 13: -2.5 / -3.0 | code 13: -5.8 / -6.7 | code 41: -2.0 / -1.4 | code 39: 1.6 / 1.8 |
+| Decisions unlike the steady ones | 0 | 0 | 0 | 0 |
 
 Near the trip the trial's margin is within 0.9 mV of the steady one. With the first cut's 4-clock kick and
 the new detector and comparator, the same run at tt with a Q of 12 read -0.9 mV at code 13's last sample
@@ -115,3 +115,24 @@ corner, and ff at 85 C with them at their high corner.
 Every block works at both crossings and every row that these benches feed is met, so no crossing row was
 added to `signoff/phetank.toml`. The whole run at the ss crossing with a Q of 12 took 359 s of CPU, and
 its two steady runs 43 and 42 s.
+
+## Drawn array
+
+`layout/gm_array.tcl` draws gm_array with the kit's device generators, one device a finger. The NMOS
+pair units (6/0.15 lvt) of each segment, the tail units (2/2) and the PMOS pair's fingers (18/0.15, 21 a
+side) sit in three blocks, each in a common-centroid pattern with a complete ring of dummies. Each segment
+has its own metal3 straps for its tail and gate nets. `make layout` writes `build/gds/gm_array.gds`.
+
+In the `.ci/run` of commit 860cfc9, `signoff run signoff/gm_array.toml` passed DRC and LVS (44 schematic
+devices against 399 drawn fingers, 144 of them dummies), reported 10831 um2 and 1805 fF of wiring, and
+held the array's own row at 334.3 mV (tt), 338.0 mV (ss) and 326.4 mV (ff) against 265 mV. COILP and
+COILN carry 391 and 405 fF of the array's own wiring, with 52 fF between them (extraction of the drawn
+array). The core's estimated wire loads stand for the routes from the pads to the array and to the taps
+of the detector and squarer, which the array's layout does not hold, so all of them stay.
+
+## CPU and CI time
+
+In the same CI run, one `whole` run at tt with a Q of 12 on the extracted array took 352.2 s of CPU for
+the calibration and 44.1 and 45.1 s for the steady runs at codes 14 and 13, 441.4 s in all against the
+8-minute budget. The longest calibration run of the 19 took 399.5 s. The whole `.ci/run` took 1235 s of
+wall time on 8 cores.
