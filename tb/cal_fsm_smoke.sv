@@ -50,6 +50,15 @@ module cal_fsm_smoke;
     check(code == 6'd63 && !locked && !saturated, "reset values");
   endtask
 
+  task automatic wait_locked(output int clocks);
+    clocks = 0;
+    while (!locked && clocks < TIMEOUT) begin
+      @(posedge clk);
+      #1;
+      clocks++;
+    end
+  endtask
+
   task automatic run_case(input int trip);
     int result;
     int expected;
@@ -65,12 +74,7 @@ module cal_fsm_smoke;
     // Raise EN between clock edges and count edges to LOCKED
     #300;
     en = 1'b1;
-    clocks = 0;
-    while (!locked && clocks < TIMEOUT) begin
-      @(posedge clk);
-      #1;
-      clocks++;
-    end
+    wait_locked(clocks);
 
     $display("trip %0d: code %0d, locked after %0d clocks, saturated %b",
              trip, code, clocks, saturated);
@@ -124,12 +128,7 @@ module cal_fsm_smoke;
       @(posedge clk);
       #1;
       check(dut.state == cal_fsm_pkg::START && code == 6'd63 && !locked, "start after an unused state");
-      clocks = 0;
-      while (!locked && clocks < TIMEOUT) begin
-        @(posedge clk);
-        #1;
-        clocks++;
-      end
+      wait_locked(clocks);
       check(locked && code == 6'd46, "lock after an unused state");
     end
 
