@@ -37,7 +37,7 @@ set norefvalue
 set ngbehavior=hsa
 """
 
-SAVED = ["v(coilp)", "v(coiln)", "v(clkout)", "v(comp)", "v(en)", "v(iref)", "i(vdd)"]
+SAVED = ["v(coilp)", "v(coiln)", "v(clkout)", "v(comp)", "v(en)", "i(vdd)"]
 FSM_SAVED = ["v(locked)", "v(saturated)"] + [f"v(code{bit})" for bit in range(6)]
 
 

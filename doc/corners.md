@@ -2,7 +2,8 @@
 
 This page covers the design as it stands after the first cut was closed over the corners and the
 negative-gm array was drawn. Each table names the run that made it and says whether the array in it was
-the schematic or the extracted layout. The other blocks are always schematics.
+the schematic or the extracted layout. The other blocks are always schematics. The design runs were made on the working
+tree that was committed as e23d126, except where a table says otherwise.
 
 ## What changed since the first cut
 
@@ -62,8 +63,9 @@ comparator's offset, so the slower one was kept and the calibration's kick was s
 
 `make trials CORNER=... Q=...` runs the whole circuit with the comparator's inputs saved, then holds each
 trial's code in a run of its own. It prints each trial's margin (DET less the threshold node ITH) at its
-last sample against the steady margin at that code. A positive margin trips. 2-clock kick, schematic
-array except where marked:
+last sample against the steady margin at that code. A positive margin trips. 2-clock kick. The three
+schematic columns were run before the PMOS pair was redrawn with 21 fingers (schematic nf=63 then), and
+the ff column on the extracted array of commit e23d126:
 
 | Trial | tt, Q of 12 | ss, Q of 12 | ss, Q of 4 | ff, Q of 4 (extracted) |
 | --- | --- | --- | --- | --- |
@@ -82,7 +84,8 @@ against -3.0 mV steady, and COMP was still high when it was sampled, so that tri
 ## Offset
 
 `make offset` drives the detector and comparator with a tank-shaped waveform whose swing falls at 2 mV/us
-through the trip, over 30 fixed-seed mismatch samples at tt (schematic). The trip, referred to the
+through the trip, over 30 fixed-seed mismatch samples at tt (schematic detector and comparator of commit
+e23d126). The trip, referred to the
 comparator input through the detector's gain (0.231), has a sigma of 1.44 mV, so 4.3 mV at 3 sigma
 against the 5 mV budget. The deck's drive is a stand-in for the array's waveform, so the mean of the trip
 is not read as an offset.

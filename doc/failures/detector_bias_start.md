@@ -1,7 +1,7 @@
 # Detector bleeds slow to start
 
 With the first cut's detector, the first COMP rise that held for 5 us came 68.0 us after EN at ss with a
-Q of 4. A probe of the whole circuit at that corner (schematic, inner nodes saved) showed HOLD, DET and
+Q of 4. A probe of the whole circuit at that corner (schematic, inner nodes saved, on the working tree before commit e23d126) showed HOLD, DET and
 REF falling at only 0.03 V/us for 40 us after the tank's common mode had dropped, while the swing had
 settled by 12 us. Raising the bleeds fourfold alone made it worse, because REF rose to 1.57 V before
 falling.

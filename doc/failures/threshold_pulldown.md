@@ -1,7 +1,7 @@
 # Disabled macro drew 2.7 uA
 
 With the cascoded bias tree in place, `tb/disabled.sp` read 2.76 uA at tt, 1.63 uA at ss and 4.12 uA at
-ff 20 us after EN fell, IREF not counted (`signoff sim tb/design.toml disabled`, schematic). A copy of the
+ff 20 us after EN fell, IREF not counted (`signoff sim tb/design.toml disabled`, schematic, on the working tree before commit e23d126). A copy of the
 deck with one supply a block put 2.74 uA of it in the detector.
 
 Cause: EN low pulled ITH to VSS. ITH reaches REF through the comparator's threshold resistor (286 kOhm),
