@@ -147,7 +147,8 @@ Review of the kick change
 Finding R10's fix shortens the kick from 4 to 2 clocks and lengthens the trial from 26 to 28 clocks, so a
 trial still dwells 30 us and LOCKED now rises 235 clocks after EN. The change was worked through the cases
 that the first review had checked for the 4-clock kick, with the trial runs of ``make trials`` on the
-schematic array, made on the working tree that was committed as e23d126.
+schematic array, made before the PMOS pair was redrawn with 21 fingers and otherwise as commit
+e23d126.
 
 .. list-table::
    :header-rows: 1
