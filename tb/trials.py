@@ -1,6 +1,5 @@
 # Calibration trial margins
 
-import os
 import sys
 from pathlib import Path
 
@@ -22,16 +21,7 @@ def margin(data):
 
 def steady_margin(vdd, rp, code):
     """Margin and COMP at the end of a run that holds CODE after the start."""
-    held = (whole.START_US + whole.KICK_US) * 1e-6
-    sources = []
-    for bit in range(6):
-        level = vdd if code >> bit & 1 else 0
-        sources.append(f"vcode{bit} code{bit} 0 pwl(0 {vdd} {held} {vdd} {held + 5e-9} {level})")
-    body = whole.bench_lines(vdd, rp) + "\n* code held\n" + "\n".join(sources) + "\n"
-    stop = held + whole.TRIAL_US * 1e-6
-    name = f"held_{code}"
-    data = whole.simulate(name, whole.deck(f"phetank held code {code}", body, stop,
-                                           whole.SAVED + MARGIN_SAVED, f"{name}.txt"))
+    data = whole.held_run(vdd, rp, code, MARGIN_SAVED)
     end = data["time"][-1]
     value = wf.sample(data["time"], margin(data), [end])[0]
     comp = wf.sample(data["time"], data["v(comp)"], [end])[0]
@@ -44,18 +34,11 @@ def main():
     if quality not in whole.COIL_RP:
         sys.exit(f"trials: no bench coil for a Q of {quality}")
     rp = whole.COIL_RP[quality]
-    folder = Path(whole.setting("SIGNOFF_DIR"))
-    (folder / ".spiceinit").write_text(whole.SPICEINIT)
-    (folder / "build").mkdir(exist_ok=True)
-    vvp = folder / "build" / "cal_fsm.vvp"
-    if not vvp.exists():
-        vvp.symlink_to(whole.ROOT / "build" / "cal_fsm.vvp")
+    whole.prepare_folder()
 
     # run the calibration with the comparator inputs saved
     print(f"trials: whole circuit, corner {whole.setting('SIGNOFF_CORNER')}, Q of {quality}", file=sys.stderr)
-    body = whole.bench_lines(vdd, rp) + f"\n.include {whole.ROOT / 'spice' / 'cal_fsm_cosim.sp'}\n"
-    data = whole.simulate("whole", whole.deck("phetank whole circuit with trial margins", body, whole.WHOLE_STOP,
-                                              whole.SAVED + whole.FSM_SAVED + MARGIN_SAVED, "whole.txt"))
+    data = whole.whole_run(vdd, rp, MARGIN_SAVED)
     t = data["time"]
     code = wf.code_word(data, vdd)
     found = wf.trials(t, code)

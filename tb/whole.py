@@ -125,17 +125,17 @@ def simulate(name, text):
     return wf.read_table(folder / f"{name}.txt")
 
 
-def whole_run(vdd, rp):
+def whole_run(vdd, rp, saved=()):
     body = bench_lines(vdd, rp) + f"""
 * calibration logic
 .include {ROOT / 'spice' / 'cal_fsm_cosim.sp'}
 """
-    text = deck("phetank whole circuit", body, WHOLE_STOP, SAVED + FSM_SAVED, "whole.txt")
+    text = deck("phetank whole circuit", body, WHOLE_STOP, SAVED + FSM_SAVED + list(saved), "whole.txt")
     return simulate("whole", text)
 
 
-def trips_at(vdd, rp, code):
-    """Steady run with CODE held, judged by the calibration's own rule."""
+def held_run(vdd, rp, code, saved=()):
+    """Run from full code into CODE held after the start and its kick."""
     held = (START_US + KICK_US) * 1e-6
     sources = []
     for bit in range(6):
@@ -143,7 +143,14 @@ def trips_at(vdd, rp, code):
         sources.append(f"vcode{bit} code{bit} 0 pwl(0 {vdd} {held} {vdd} {held + 5e-9} {level})")
     body = bench_lines(vdd, rp) + "\n* code held\n" + "\n".join(sources) + "\n"
     stop = held + TRIAL_US * 1e-6
-    data = simulate(f"steady_{code}", deck(f"phetank steady code {code}", body, stop, SAVED, f"steady_{code}.txt"))
+    name = f"steady_{code}"
+    return simulate(name, deck(f"phetank steady code {code}", body, stop, SAVED + list(saved), f"{name}.txt"))
+
+
+def trips_at(vdd, rp, code):
+    """Steady run with CODE held, judged by the calibration's own rule."""
+    data = held_run(vdd, rp, code)
+    stop = data["time"][-1]
     times = stop - 0.5e-6 - 1e-6 * np.arange(SAMPLES)
     comp = wf.sample(data["time"], data["v(comp)"], times)
     return bool(np.all(comp > vdd / 2))
@@ -171,6 +178,16 @@ def lowest_tripping(vdd, rp, lock_code):
     return None
 
 
+def prepare_folder():
+    """Give the run folder signoff's ngspice settings and the compiled FSM."""
+    folder = Path(setting("SIGNOFF_DIR"))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "build").mkdir(exist_ok=True)
+    vvp = folder / "build" / "cal_fsm.vvp"
+    if not vvp.exists():
+        vvp.symlink_to(ROOT / "build" / "cal_fsm.vvp")
+
+
 def main():
     vdd = float(setting("SIGNOFF_VDD"))
     quality = int(float(setting("SIGNOFF_COIL_Q", "12")))
@@ -178,12 +195,7 @@ def main():
         sys.exit(f"whole: no bench coil for a Q of {quality}")
     rp = COIL_RP[quality]
     seed = os.environ.get("SIGNOFF_SEED", "")
-    folder = Path(setting("SIGNOFF_DIR"))
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "build").mkdir(exist_ok=True)
-    vvp = folder / "build" / "cal_fsm.vvp"
-    if not vvp.exists():
-        vvp.symlink_to(ROOT / "build" / "cal_fsm.vvp")
+    prepare_folder()
 
     # run the whole circuit
     progress(f"whole circuit, corner {setting('SIGNOFF_CORNER')}, Q of {quality}, seed {seed or 'none'}")
