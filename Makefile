@@ -12,7 +12,8 @@ CORNER ?= tt
 Q ?= 12
 JOBS ?= 4
 
-.PHONY: all netlists layout fsm test smoke whole headroom trials offset crossings signoff check clean
+.PHONY: all netlists layout fsm test smoke whole headroom trials offset crossings model tank-table records \
+  fsm-bench flow plots signoff check clean
 
 all: netlists layout build/kitcells.spice fsm
 
@@ -100,6 +101,39 @@ build/crossings/%/headroom:
 
 build/crossings/%/disabled:
 	$(call crossing,disabled)
+
+# model block runs and figures at one corner
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1 --out build/model/$(CORNER)
+
+# FSM bench's tank table from the model at tt, Q of 12
+tank-table:
+	$(MAKE) --no-print-directory model CORNER=tt
+	$(PYTHON) model/fsm_table.py build/model/tt/spec/model/tt/model_fit.json --name "the model bench at tt" --quality 12
+
+# model records against coil Q and corner, each corner's block runs on its own core
+records: all
+	rm -rf build/model
+	@$(MAKE) --no-print-directory -j3 build/model/tt build/model/ss build/model/ff
+	$(PYTHON) model/records.py build/model/tt/spec/model/tt/model_fit.json build/model/ss/spec/model/ss/model_fit.json \
+	  build/model/ff/spec/model/ff/model_fit.json --out build/records
+
+build/model/%:
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) model --corner $* --samples 0 -j 1 --out $@ > $@.log 2>&1 || { cat $@.log; exit 1; }
+
+# FSM testbench and stock flow
+fsm-bench:
+	bash tb/fsm_bench.sh
+
+flow:
+	$(PYTHON) flow/run_flow.py build/flow
+
+# datasheet plots from a sign-off run, named by RUN_NAME
+RUN ?= build/signoff/phetank
+plots:
+	$(PYTHON) doc/plots.py $(RUN) --name "$(RUN_NAME)"
+	$${PYTHON_EXE:-python3} doc/layout_png.py build/gds/gm_array.gds doc/gm_array_layout.png
 
 signoff: all
 	signoff run $(CONFIG)

@@ -30,14 +30,12 @@ def steady_margin(vdd, rp, code):
 
 def main():
     vdd = float(whole.setting("SIGNOFF_VDD"))
-    quality = int(float(whole.setting("SIGNOFF_COIL_Q", "12")))
-    if quality not in whole.COIL_RP:
-        sys.exit(f"trials: no bench coil for a Q of {quality}")
-    rp = whole.COIL_RP[quality]
+    quality = float(whole.setting("SIGNOFF_COIL_Q", "12"))
+    rp = whole.pm.coil_rp(quality)
     whole.prepare_folder()
 
     # run the calibration with the comparator inputs saved
-    print(f"trials: whole circuit, corner {whole.setting('SIGNOFF_CORNER')}, Q of {quality}", file=sys.stderr)
+    print(f"trials: whole circuit, corner {whole.setting('SIGNOFF_CORNER')}, Q of {quality:g}", file=sys.stderr)
     data = whole.whole_run(vdd, rp, MARGIN_SAVED)
     t = data["time"]
     code = wf.code_word(data, vdd)

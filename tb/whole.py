@@ -9,16 +9,16 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import waveform as wf  # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "model"))
+import phetank_model as pm  # noqa: E402
+import waveform as wf  # noqa: E402
 
 # bench coil
 COIL_L = 100e-6
 COIL_C = 250e-12
 PAD_C = 3e-12
-COIL_RP = {4: 2.50e3, 12: 7.52e3}
 IREF = 2e-6
 IREF_SHUNT = 100e6
 
@@ -30,6 +30,10 @@ TRIAL_US = 60
 SAMPLES = 8
 TRIP_HOLD = 5e-6
 SIMULATION_TIMEOUT = 1500
+
+# Leeson estimate
+PHASE_NOISE_Q = 12
+PHASE_NOISE_OFFSET = 10e3
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -52,7 +56,25 @@ def setting(name, default=None):
     return value
 
 
-def bench_lines(vdd, rp):
+def bench_lines(vdd, rp, loss=None, metered=False, start=0.01, common=None, enabled=False):
+    """Bench around the core: supply, IREF, EN, CLK and the coil.
+
+    LOSS, a PWL list of (time, siemens), replaces the coil's Rp by a stepped
+    conductance, and METERED puts 0 V sources between the core and the coil.
+    The tank starts at START differential about COMMON (VDD when not given).
+    ENABLED holds EN high from the start, for an operating point.
+    """
+    common = vdd if common is None else common
+    core_pins = "coilp_core coiln_core" if metered else "coilp coiln"
+    if loss is None:
+        coil_loss = f"rcoil coilp coiln {rp}"
+    else:
+        points = " ".join(f"{time:.6g} {siemens:.6g}" for time, siemens in loss)
+        coil_loss = ("vloss loss 0 pwl(" + points + ")\n"
+                     "bloss coilp coiln i = v(coilp, coiln) * v(loss)")
+    enable = f"{vdd}" if enabled else f"pwl(0 0 100n 0 105n {vdd})"
+    initial = "" if enabled else f".ic v(coilp)={common + start / 2} v(coiln)={common - start / 2}"
+    meters = "vmeterp coilp_core coilp 0\nvmetern coiln_core coiln 0\n" if metered else ""
     return f"""
 * supply and reference current
 vdd vdd 0 {vdd}
@@ -60,7 +82,7 @@ iref vdd iref {IREF}
 rref vdd iref {IREF_SHUNT}
 
 * enable and clock with 5 ns edges through 1 kOhm
-ven en_drive 0 pwl(0 0 100n 0 105n {vdd})
+ven en_drive 0 {enable}
 ren en_drive en 1k
 vclk clk_drive 0 pulse(0 {vdd} 500n 5n 5n 495n 1u)
 rclk clk_drive clk 1k
@@ -68,16 +90,16 @@ rclk clk_drive clk 1k
 * coil and pads
 lcoil coilp coiln {COIL_L}
 ccoil coilp coiln {COIL_C}
-rcoil coilp coiln {rp}
+{coil_loss}
 cpadp coilp 0 {PAD_C}
 cpadn coiln 0 {PAD_C}
 
 * macro core and its clock load
-xcore vdd 0 coilp coiln iref en code0 code1 code2 code3 code4 code5 comp clkout phetank_core
+{meters}xcore vdd 0 {core_pins} iref en code0 code1 code2 code3 code4 code5 comp clkout phetank_core
 xload clkout 0 0 0 vdd vdd loadq sky130_fd_sc_hd__dfxtp_1
 
-* start the tank from 10 mV differential
-.ic v(coilp)={vdd + 0.005} v(coiln)={vdd - 0.005}
+* start the tank from its differential initial condition
+{initial}
 """
 
 
@@ -104,8 +126,8 @@ quit
 """
 
 
-def simulate(name, text):
-    """Run one deck in the bench's folder; a failed run stops the bench."""
+def simulate_log(name, text):
+    """Run one deck in the bench's folder and return its log; a failed run stops the bench."""
     folder = Path(setting("SIGNOFF_DIR"))
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
@@ -122,7 +144,13 @@ def simulate(name, text):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     progress(f"{name} took {cpu:.1f} s of CPU")
-    return wf.read_table(folder / f"{name}.txt")
+    return text
+
+
+def simulate(name, text):
+    """Run one transient deck and read the vectors that it wrote."""
+    simulate_log(name, text)
+    return wf.read_table(Path(setting("SIGNOFF_DIR")) / f"{name}.txt")
 
 
 def whole_run(vdd, rp, saved=()):
@@ -188,17 +216,45 @@ def prepare_folder():
         vvp.symlink_to(ROOT / "build" / "cal_fsm.vvp")
 
 
+def model_figures(vdd, quality, rp, code):
+    """Model's lock code less the transistors', and at a Q of 12 the Leeson estimate."""
+    import bench as model_bench
+    import block_runs
+
+    core, records = model_bench.fit_core(vdd)
+    model_bench.save(core, records, setting("SIGNOFF_DIR"))
+    lock, saturated = core.search(rp)
+    swing = core.steady_swing(lock, rp)
+    progress(f"model: lock code {lock}{', saturated' if saturated else ''}, swing {1e3 * swing:.1f} mV")
+    figures = {"model_code": lock}
+    if code is not None:
+        figures["model_code_error_lsb"] = lock - code
+    else:
+        progress("the transistors never locked, so model_code_error_lsb is not printed")
+
+    if quality == PHASE_NOISE_Q:
+        kelvin = float(setting("SIGNOFF_TEMP")) + 273.15
+        factor, factor_off, ratio, carrier = block_runs.noise_run(vdd, lock, rp, kelvin)
+        progress(f"noise factor {factor:.3f} at {carrier / 1e6:.4f} MHz, {factor_off:.3f} at 1.01 MHz, "
+                 f"res_high_po noise {ratio:.3f} of 4kTR")
+        if abs(ratio - 1) > 0.05:
+            sys.exit(f"whole: the kit's poly resistor makes {ratio:.3f} of its 4kTR in .noise")
+        figures["noise_factor"] = factor
+        figures["phase_noise_dbc_hz"] = pm.leeson(PHASE_NOISE_OFFSET, quality, swing, rp, factor, kelvin, carrier)
+    return figures
+
+
 def main():
     vdd = float(setting("SIGNOFF_VDD"))
-    quality = int(float(setting("SIGNOFF_COIL_Q", "12")))
-    if quality not in COIL_RP:
-        sys.exit(f"whole: no bench coil for a Q of {quality}")
-    rp = COIL_RP[quality]
+    quality = float(setting("SIGNOFF_COIL_Q", "12"))
+    if quality <= 0:
+        sys.exit(f"whole: no bench coil for a Q of {quality:g}")
+    rp = pm.coil_rp(quality)
     seed = os.environ.get("SIGNOFF_SEED", "")
     prepare_folder()
 
     # run the whole circuit
-    progress(f"whole circuit, corner {setting('SIGNOFF_CORNER')}, Q of {quality}, seed {seed or 'none'}")
+    progress(f"whole circuit, corner {setting('SIGNOFF_CORNER')}, Q of {quality:g} (Rp {rp:.0f} Ohm), seed {seed or 'none'}")
     data = whole_run(vdd, rp)
     t = data["time"]
     differential = data["v(coilp)"] - data["v(coiln)"]
@@ -270,6 +326,12 @@ def main():
             progress("no code up to 63 trips the comparator, so the code error is not printed")
         else:
             figures["code_error_lsb"] = code - (lowest + 1)
+
+    # compare the model's search with the transistors' and estimate the phase noise
+    if seed:
+        progress(f"model skipped under mismatch seed {seed}")
+    else:
+        figures.update(model_figures(vdd, quality, rp, code))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
