@@ -29,10 +29,12 @@ def progress(message):
 
 
 def run_folder(run, corner, quality):
-    folder = Path(run) / "spec" / "whole" / f"{corner}_coil_q_{float(quality):.1f}"
-    if not (folder / "command.log").is_file():
-        sys.exit(f"plots: no whole run at {corner}, Q of {quality} in {run}")
-    return folder
+    # signoff run names the folder tt_coil_q_12, and signoff sim tt_coil_q_12.0
+    for name in (f"{corner}_coil_q_{quality:g}", f"{corner}_coil_q_{float(quality):.1f}"):
+        folder = Path(run) / "spec" / "whole" / name
+        if (folder / "command.log").is_file():
+            return folder
+    sys.exit(f"plots: no whole run at {corner}, Q of {quality} in {run}")
 
 
 def figures(folder):

@@ -12,6 +12,7 @@ import bench  # noqa: E402
 import phetank_model as pm  # noqa: E402
 
 QUALITIES = (2.5, 3, 3.5, 4, 5, 6, 8, 10, 12, 15, 20, 25, 30)
+GRID = tuple(round(2.0 + 0.05 * step, 2) for step in range(561))
 MARGIN_COILS = (4, 12)
 
 
@@ -21,7 +22,7 @@ def millivolts(value):
 
 def lock_record(corner, core):
     rows = []
-    for quality in QUALITIES:
+    for quality in GRID:
         rp = pm.coil_rp(quality)
         lock, saturated = core.search(rp)
         swing = core.steady_swing(lock, rp)
@@ -73,6 +74,22 @@ def main():
         cells = [f"{row['lock_code']}{' sat' if row['saturated'] else ''}, {row['swing_mv']}, {row['supply_ua']}"
                  for row in locks if row["q"] == quality]
         print(f"| {quality:g} | {pm.coil_rp(quality):.0f} | " + " | ".join(cells) + " |")
+
+    # print the coil range that each corner holds within the amplitude row's limits
+    for corner in sorted({row["corner"] for row in locks}):
+        rows = [row for row in locks if row["corner"] == corner]
+        held = [not row["saturated"] and row["swing_mv"] != "above fit" and 150 <= float(row["swing_mv"]) <= 320
+                for row in rows]
+        if not any(held):
+            print(f"records: {corner}: no coil Q holds the swing within 150 to 320 mV")
+            continue
+        first = held.index(True)
+        last = first
+        while last + 1 < len(rows) and held[last + 1]:
+            last += 1
+        miss = f"then {rows[last + 1]['swing_mv']} mV at a Q of {rows[last + 1]['q']:g}" if last + 1 < len(rows) else ""
+        print(f"records: {corner}: swing within 150 to 320 mV from a Q of {rows[first]['q']:g} "
+              f"to {rows[last]['q']:g} {miss}".rstrip())
 
     # print the smallest search margin on each side of the trip
     for corner in sorted({row["corner"] for row in margins}):

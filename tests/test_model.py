@@ -223,3 +223,18 @@ def test_tank_table_refuses_a_coil_that_never_trips():
 
     with pytest.raises(SystemExit):
         fsm_table.table(core_with(trip=5.0), 12)
+
+
+def test_records_follow_the_search():
+    import records
+
+    core = core_with()
+    rows = records.lock_record("tt", core)
+    assert len(rows) == len(records.GRID)
+    for row in rows[::40]:
+        lock, saturated = core.search(pm.coil_rp(row["q"]))
+        assert (row["lock_code"], row["saturated"]) == (lock, int(saturated))
+    margins = records.margin_record("tt", core)
+    tripping = [row for row in margins if row["q"] == 4 and row["trips"]]
+    assert tripping[0]["code"] == core.lowest_tripping(2.5e3)
+    assert float(tripping[0]["margin_mv"]) > 0

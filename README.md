@@ -23,39 +23,46 @@ loss instead of being sized for the worst coil.
 ## Results
 
 These rows come from the `signoff run signoff/phetank.toml` that `.ci/run` made on a clean clone of
-commit 860cfc9, over the tt, ss and ff corners, coil Q of 4 and 12 and two mismatch samples a corner.
+commit 51390ca, over the tt, ss and ff corners, coil Q of 4 and 12 and two mismatch samples a corner.
 In every run gm_array is its extracted layout (capacitance only) and the other four leaves are their
 schematics. signoff labels such rows "schematic" because those four leaves have no layout, so this table
-says "extracted array". The run ends SIGNOFF OPEN: every row that failed is listed in `signoff/pending`.
+says "extracted array". The run ends SIGNOFF PASS, with every planted fault caught.
 
-| Row | Result (extracted array) | Status |
-| --- | --- | --- |
-| works_typical | 1 at tt, Q of 4 and 12 | met |
-| works_every_corner | 1 at every corner and coil | met |
-| lock_time | 234.4 us | met |
-| amplitude | 202.4 to 311.5 mV, highest at ss, Q of 12, sample 1 | met |
-| lock_code | 0 LSB at every corner and coil | met |
-| frequency | -0.06 to -0.22 % | met |
-| duty_cycle | 48.6 to 52.6 %, worst at ss, Q of 12, sample 2 | met |
-| supply_current | 38.9 uA at tt, Q of 12 | met |
-| startup | 5.0 to 7.8 us, worst at tt, Q of 4 | met |
-| clock_startup | 1.3 to 5.5 us, worst at ss, Q of 4 | met |
-| squarer_stability | 68.2 deg at ff, 92.1 at ss | met |
-| disabled_current (own row) | 0.013 to 0.331 uA, worst at ff | met |
-| model_code, FSM bench and flow rows | not built yet | pending |
-| current_lossy_coil (stretch) | 103.8 uA at ss, 85 C, Q of 4 | met |
-| array_area (stretch) | 10831 um2 | measured |
-| phase_noise (stretch) | not built yet | not measured |
+| Row | Result | Source | Status |
+| --- | --- | --- | --- |
+| works_typical | 1 at tt, Q of 4 and 12 | extracted array | met |
+| works_every_corner | 1 at every corner and coil | extracted array | met |
+| lock_time | 234.4 us | extracted array | met |
+| amplitude | 202.4 to 311.5 mV, highest at ss, Q of 12, sample 1 | extracted array | met |
+| lock_code | 0 LSB at every corner and coil | extracted array | met |
+| frequency | -0.06 to -0.22 % | extracted array | met |
+| duty_cycle | 48.6 to 52.6 %, worst at ss, Q of 12, sample 2 | extracted array | met |
+| supply_current | 38.9 uA at tt, Q of 12 | extracted array | met |
+| model_code | 0 LSB at every corner and coil | model against extracted array | met |
+| startup | 5.0 to 7.8 us, worst at tt, Q of 4 | extracted array | met |
+| clock_startup | 1.3 to 5.5 us, worst at ss, Q of 4 | extracted array | met |
+| squarer_stability | 68.2 deg at ff, 92.1 at ss | schematic | met |
+| fsm_bench, fsm_cases, fsm_reset | 0 failures in 66 cases, 0 unknown outputs | RTL in Icarus | met |
+| fsm_route, fsm_setup, fsm_hold | 0 violations, 797.56 ns setup and 0.10 ns hold slack | routed FSM, slow and fast corners | met |
+| disabled_current (own row) | 0.013 to 0.331 uA, worst at ff | extracted array | met |
+| model_amplitude (own row) | 193.6 to 253.0 mV | model | met |
+| phase_noise (stretch) | -130.7 to -127.6 dBc/Hz, worst at ff | model estimate from `.noise` | met |
+| current_lossy_coil (stretch) | 103.8 uA at ss, 85 C, Q of 4 | extracted array | met |
+| array_area (stretch) | 10831 um2 | extracted layout | measured |
 
 `signoff run signoff/gm_array.toml` in the same CI run ends SIGNOFF PASS: DRC clean, LVS matched, the
 array's own row (swing at full code on a Q of 4 coil, at least 265 mV) met at every corner, and the planted
-layout fault caught by LVS. `doc/corners.md` has the crossing runs, the trial margins and the offset.
+layout fault caught by LVS. The four planted faults are an ITH pull-down (caught by disabled_current), a
+short REF bleed that raises the trip (caught by model_amplitude on the `model` bench), swapped gate straps
+in the array's layout (caught by LVS) and SATURATED taken from the lock code (caught by fsm_bench).
+`doc/datasheet.md` is the user guide with these figures, `doc/model.md` the model, `doc/logic.md` the
+FSM's testbench and flow, and `doc/corners.md` the crossing runs, trial margins and offset.
 
 ## Set up and run
 
 You need the tools of this machine's image on your PATH (xschem, Magic, ngspice 45, Icarus Verilog,
-Yosys, OpenROAD), the sky130A PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the
-sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN
+Yosys, OpenROAD, KLayout), OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`,
+Python 3 with numpy, scipy and pytest (matplotlib for `make plots`), and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`.
 
 Build the netlists and the FSM, then run the whole circuit once at the typical corner:
@@ -72,6 +79,13 @@ Other design runs, outside CI, use `tb/design.toml`:
 | `make trials CORNER=ss Q=12` | Each calibration trial's margin against the steady margin at its code |
 | `make offset` | Detector and comparator trip over 30 mismatch samples at tt |
 | `make crossings` | Each block's shortest bench at the two crossings, side by side (`JOBS=4`) |
+| `make model CORNER=ss` | The model's block runs and figures at one corner |
+| `make records` | The model at tt, ss and ff, then its lock against coil Q and its search margins in `build/records` |
+| `make tank-table` | The model at tt, then `tb/tank_table.svh`, the FSM testbench's tank |
+| `make fsm-bench` | The FSM's self-checking testbench in Icarus |
+| `make flow` | The FSM through the stock OpenROAD flow for sky130hd, into `build/flow` |
+| `make plots RUN=... RUN_NAME=...` | The datasheet's plots from a sign-off run's folder |
+| `signoff sim tb/design.toml currents --corner tt --at coil_q=12` | Supply current by block at code 15 |
 
 Build everything, run the tests and sign off every configuration (this is what CI runs):
 
@@ -101,7 +115,9 @@ make check
 | `spice/` | `phetank_core`, which joins the leaves, and the FSM's d_cosim fragment |
 | `layout/` | Magic script that draws gm_array |
 | `rtl/` | Calibration FSM in SystemVerilog |
+| `model/` | Python model of swing against code, coil Q and corner, its block runs, records and the FSM testbench's tank table |
+| `flow/` | The FSM's stock-flow script, its configuration and constraints |
 | `tb/` | Benches, their measurement code and `design.toml`, the configuration of the design runs outside CI |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | Design notes, the design review and the design failures met on the way |
+| `doc/` | Datasheet and its plots, design notes, the model's guide, the design review and the design failures met on the way |

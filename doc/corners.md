@@ -139,3 +139,9 @@ In the same CI run, one `whole` run at tt with a Q of 12 on the extracted array 
 the calibration and 44.1 and 45.1 s for the steady runs at codes 14 and 13, 441.4 s in all against the
 8-minute budget. The longest calibration run of the 19 took 399.5 s. The whole `.ci/run` took 1235 s of
 wall time on 8 cores.
+
+With the model's block runs and the noise run added to every nominal `whole` run, the `.ci/run` of commit
+51390ca gave 548.3 s of CPU for the run at tt with a Q of 12: 384.4 s of calibration, 46.1 and 50.3 s of
+steady runs, 64.8 s of model block runs and 2.7 s of `.noise`. That is over the 8-minute budget by
+68 s, and the longest whole run (ff, Q of 12) took 581.6 s. The model's block runs stay under the 2 CPU
+minutes allowed to them. The whole `.ci/run` took 1461 s of wall time on 8 cores.
