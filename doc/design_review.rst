@@ -39,7 +39,8 @@ before any block was drawn. The last column names the test or run in this projec
      - serious
      - The detector output and the comparator trip are characterised in driven-tank runs with the array
        at the code under test, and REF's divider is sized for the rectified common mode.
-     - Row model_code at every corner and the model's block runs.
+     - Row model_code, met at every corner and coil in the CI run of 51390ca. The model's detector runs
+       replay the array run's own COILP and COILN at the code under test, never a symmetric sine.
    * - R4
      - Switching tail gates between NBIAS and VSS dumps about 3.5 pF of discharged gates onto a 0.9 pF
        bias line at each kick. Blocks that share it lose their bias and CLKOUT drops a cycle.

@@ -241,6 +241,7 @@ def model_figures(vdd, quality, rp, code):
             sys.exit(f"whole: the kit's poly resistor makes {ratio:.3f} of its 4kTR in .noise")
         figures["noise_factor"] = factor
         figures["phase_noise_dbc_hz"] = pm.leeson(PHASE_NOISE_OFFSET, quality, swing, rp, factor, kelvin, carrier)
+        progress(f"phase noise {figures['phase_noise_dbc_hz']:.1f} dBc/Hz at 10 kHz, a Leeson model estimate from .noise")
     return figures
 
 
