@@ -23,7 +23,7 @@ loss instead of being sized for the worst coil.
 ## Results
 
 These rows come from the `signoff run signoff/phetank.toml` that `.ci/run` made on a clean clone of
-commit 51390ca, over the tt, ss and ff corners, coil Q of 4 and 12 and two mismatch samples a corner.
+commit 51390ca, and again with an identical `values.csv` on commit 02bc7c4 (1487 s of wall time), over the tt, ss and ff corners, coil Q of 4 and 12 and two mismatch samples a corner.
 In every run gm_array is its extracted layout (capacitance only) and the other four leaves are their
 schematics. signoff labels such rows "schematic" because those four leaves have no layout, so this table
 says "extracted array". The run ends SIGNOFF PASS, with every planted fault caught.

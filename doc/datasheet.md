@@ -69,7 +69,8 @@ Q of 2.7 to 24. Above a Q of 24 at the slow corner one LSB is large enough for t
 ## Specification
 
 These figures come from the `signoff run signoff/phetank.toml` that `.ci/run` made on a clean clone of
-commit 51390ca (its `spec/values.csv`). The run ended SIGNOFF PASS. The source column says what made each
+commit 51390ca (its `spec/values.csv`), which the run on commit 02bc7c4 repeated exactly. Both ended
+SIGNOFF PASS. The source column says what made each
 figure: transistors are the whole circuit in ngspice with gm_array as its extracted layout (capacitance
 only) and the other four blocks as schematics with estimated wire loads, the model is `model/` fitted to
 block runs at the same corner, and the FSM rows come from its RTL and its routed layout.
