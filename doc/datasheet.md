@@ -3,10 +3,10 @@
 phetank is a self-calibrating LC oscillator macro on SKY130 for inductive proximity and eddy-current
 sensors. It drives an off-chip coil near 1.0 MHz through a complementary cross-coupled negative-gm array
 of six binary segments (1 to 32 units of 1.75 uA). At every enable it searches the array for the smallest
-code whose differential peak swing stays above the comparator's trip (218 mV at the typical corner),
+code whose differential peak swing stays above the comparator's trip (218 mV at the typical corner, model),
 then adds one LSB and holds that code. The supply current therefore follows the coil's loss: 38.9 uA
-with a coil Q of 12 and 92.6 uA with a Q of 4 at the typical corner. A squared copy of the oscillation
-leaves on CLKOUT.
+with a coil Q of 12 and 92.6 uA with a Q of 4 at the typical corner (transistors with the extracted
+array, CI run of 51390ca). A squared copy of the oscillation leaves on CLKOUT.
 
 ## Using the macro
 
@@ -16,7 +16,8 @@ leaves on CLKOUT.
 3. Raise EN. The oscillation builds at full code, the FSM searches and LOCKED rises 235 CLK
    periods after EN. CODE then holds the code in use.
 4. Read SATURATED with LOCKED. It is high only when not even full code kept the swing above the trip,
-   which means a coil lossier than the macro can hold (below a Q of 2.4 to 2.7, by corner).
+   which means a coil lossier than the macro can hold (below a Q of 2.4 to 2.7 by corner, from the
+   model's records of 51390ca).
 5. Drop EN to stop the oscillator, and raise it again to repeat the calibration, for example after the
    coil's loss has changed. EN may fall at any time and the outputs return at once to CODE = 63,
    LOCKED and SATURATED low.

@@ -29,8 +29,8 @@ The testbench expects this.
 
 The planted fault `tests/faults/saturated_from_lock_code.patch` takes SATURATED from the clamped lock
 code, which raises it wrongly when the lowest tripping code is 62 or 63. The testbench fails both cases.
-A mutation run outside CI, with the committed tank table and 17 one-line slips of the RTL, saw 14 of
-them. It missed three: 7 samples instead of 8, a pass on any high sample, and a single comparator flop.
+A mutation run outside CI, on the RTL and tank table of commit 51390ca with 17 one-line slips of the
+RTL, saw 14 of them. It missed three: 7 samples instead of 8, a pass on any high sample, and a single comparator flop.
 With this tank a failing trial has fallen below the trip before the sampling window opens, so the
 window's width and the synchroniser's depth are not verified by this testbench.
 

@@ -36,7 +36,7 @@ with F from `.noise` and A the model's locked swing.
 
 Every run uses `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the array is its extracted layout.
 
-| Run | Circuit | What it gives | CPU at tt |
+| Run | Circuit | What it gives | CPU at tt (`make records`, 51390ca) |
 | --- | --- | --- | --- |
 | `array_code_16`, `array_code_40` | Whole core with the code held, its swing ramped from 120 to 650 mV over 29 us by a stepped coil loss, 0 V meters between core and coil | G and supply current for every period, from the power the core gives the coil | 26 s, 27 s |
 | `detector_code_16`, `detector_code_40` | Bias tree, detector and comparator wired as in the core, fed with one period of the array run's own COILP and COILN at each of eight swings (130 to 370 mV), 15 us each | Detector margin and COMP at the end of each level | 12 s, 10 s |
@@ -89,9 +89,10 @@ and -3.0 mV at ff (Q of 4). `build/records/search_margins.csv` holds every code.
 - The fit covers swings of 140 to 580 mV. Below it a code is taken not to oscillate, and above it the
   swing is reported as above the fit. Both only matter far from the trip.
 - The comparator's own offset is taken as zero. The detector runs show COMP switching within 1 mV of a
-  zero margin at every corner.
+  zero margin at every corner (CI run of 51390ca).
 - F is taken at the balanced operating point, where the array's small-signal conductance is about twice
-  the 1/Rp it supplies while oscillating, so F (3.2 at tt, Q of 12) is an upper estimate. The noise of
+  the 1/Rp it supplies while oscillating, so F (3.22 at tt, Q of 12, in the CI run of 51390ca) is an
+  upper estimate. The noise of
   the tail mirrors is common mode at that point and is not seen, and flicker noise converted by the
   switching pair is not modelled. ngspice has no periodic noise analysis, so the phase noise is a model
   estimate from `.noise` wherever it is shown.
