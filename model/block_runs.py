@@ -139,7 +139,7 @@ def synthesis(cosines, sines, omega):
     return "+".join(terms).replace("+-", "-")
 
 
-def replay_sources(vdd, data, levels):
+def replay_sources(data, levels):
     """Sources that replay the array's waveform at each level in turn, as Fourier series.
 
     A series needs no breakpoints, where a PWL of every period made the run
@@ -199,7 +199,7 @@ cw_coiln coiln 0 60f
 
 def detector_run(vdd, code, data):
     """Detector and comparator on the array's own waveform at CODE, stepped through LEVELS."""
-    sources, ends = replay_sources(vdd, data, LEVELS)
+    sources, ends = replay_sources(data, LEVELS)
     body = detector_lines(vdd) + sources
     name = f"detector_code_{code}"
     text = whole.deck(f"phetank detector run, code {code}", body, ends[-1], DETECTOR_SAVED, f"{name}.txt")

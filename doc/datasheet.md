@@ -63,9 +63,9 @@ Note that six trials cannot try code 0, so a coil whose lowest tripping code is 
 | IREF | 2 uA |
 | CLK | 1 MHz, 5 ns edges |
 
-The model extends the coil range. At every corner the lock holds the swing between 150 and 320 mV from a
-Q of 2.7 to 24. Above a Q of 24 at the slow corner one LSB is large enough for the locked swing to pass
-320 mV, up to 337 mV at a Q of 28.6 (`doc/model.md`).
+The model extends the coil range (model, `make records` on commit 51390ca). At every corner the lock
+holds the swing between 150 and 320 mV from a Q of 2.7 to 24. Above a Q of 24 at the slow corner one LSB
+is large enough for the locked swing to pass 320 mV, up to 337 mV at a Q of 28.6 (`doc/model.md`).
 
 ## Specification
 
