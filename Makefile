@@ -12,7 +12,8 @@ CORNER ?= tt
 Q ?= 12
 JOBS ?= 4
 
-.PHONY: all netlists layout fsm test smoke whole headroom trials offset crossings model tank-table records \
+.PHONY: all netlists layout fsm test smoke whole headroom trials offset crossings crossing-samples sweeps window \
+  model tank-table records \
   fsm-bench flow plots signoff check clean
 
 all: netlists layout build/kitcells.spice fsm
@@ -25,12 +26,16 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
 
-# draw the gm_array layout with the kit's device generators
-layout: build/gds/gm_array.gds
+# draw the drawn blocks with the kit's device generators
+DRAWN := gm_array bias_tree peak_detector comparator
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/gm_array.gds: layout/gm_array.tcl
+build/gds/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/gds/$*.log 2>&1 \
+	  || { cat build/gds/$*.log; exit 1; }
+	@grep '^$*:' build/gds/$*.log || true
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # copy the kit cells that the core and its benches use
 build/kitcells.spice: $(KIT_CELLS)
@@ -68,10 +73,32 @@ headroom: all
 trials: all
 	signoff sim $(DESIGN) trials --corner $(CORNER) --at coil_q=$(Q) --out build/trials/$(CORNER)_q$(Q)
 
-# detector and comparator trip over 30 mismatch samples at tt
+# trip of detector, comparator and bias tree over 30 mismatch samples at every corner
+OFFSET_CORNERS := tt,ss,ff,ss_cold_passives_low,ff_hot_passives_high
 offset: all
-	signoff sim $(DESIGN) offset --corner tt -j $(JOBS) --out build/offset
+	signoff sim $(DESIGN) offset --corner $(OFFSET_CORNERS) -j $(JOBS) --out build/offset
 	@cat build/offset/spec/table.md
+
+# whole circuit at both crossings and both coils, five mismatch samples each
+crossing-samples: all
+	signoff sim $(DESIGN) whole --corner ss_cold_passives_low,ff_hot_passives_high --at coil_q=4,12 \
+	  --samples 5 -j $(JOBS) --out build/crossing_samples
+	@cat build/crossing_samples/spec/table.md
+
+# code sweep and model on one mismatch sample at each corner and coil
+sweeps: all
+	signoff sim $(DESIGN) sweep --corner tt,ss,ff --at coil_q=4,12 --samples 1 -j $(JOBS) --out build/sweeps
+	@cat build/sweeps/spec/table.md
+
+# model's locked swing at the trip's mean and 3 sigma, every corner and crossing
+WINDOW_CORNERS := tt ss ff ss_cold_passives_low ff_hot_passives_high
+window: all
+	@$(MAKE) --no-print-directory -j$(JOBS) $(WINDOW_CORNERS:%=build/window/%)
+	$(PYTHON) model/trip_window.py build/offset/spec/values.csv $(foreach corner,$(WINDOW_CORNERS),build/window/$(corner)/spec/model/$(corner)/model_fit.json)
+
+build/window/%:
+	@mkdir -p $(@D)
+	signoff sim $(DESIGN) model --corner $* --samples 0 -j 1 --out $@ > $@.log 2>&1 || { cat $@.log; exit 1; }
 
 # each block's shortest bench at the crossings, one run a folder so that they can go side by side
 CROSSINGS := ss_cold_passives_low ff_hot_passives_high
@@ -142,10 +169,23 @@ clean:
 	rm -rf build
 
 # build, test, sign off every configuration and print what is still open
+# The configurations run side by side, each on its share of the cores, so that CI's wall
+# time is set by the whole circuit's runs. Each log is printed whole once all have ended.
+CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
+CORES_phetank := 6
+CORES_crossings := 2
 check: test
-	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  echo "check: signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "check: open items in signoff/pending"
-	@cat signoff/pending
+	@rm -rf build/check; mkdir -p build/check
+	@for config in $(CONFIGS); do \
+	  cores=1; case $$config in phetank) cores=$(CORES_phetank);; crossings) cores=$(CORES_crossings);; esac; \
+	  echo "check: signoff run signoff/$$config.toml on $$cores cores"; \
+	  ( signoff run signoff/$$config.toml -j $$cores > build/check/$$config.log 2>&1; \
+	    echo $$? > build/check/$$config.status; \
+	    echo "check: signoff/$$config.toml ended: $$(tail -n 1 build/check/$$config.log)" ) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+	  echo "check: signoff run signoff/$$config.toml"; cat build/check/$$config.log; \
+	  status=$$(cat build/check/$$config.status 2>/dev/null || echo missing); \
+	  [ "$$status" = 0 ] || { echo "check: signoff/$$config.toml ended with status $$status"; failed=1; }; \
+	done; \
+	echo "check: open items in signoff/pending"; cat signoff/pending; exit $$failed

@@ -158,7 +158,9 @@ proc row {kind x0 slots} {
     }
 }
 
-# fill a grid in common centroid and ring it with dummies
+# fill a grid in common centroid with a dummy at each row end
+# Rows above and below a block get no dummies, because every dummy is a
+# simulated device in every run of the extracted netlist.
 # Slots are taken in point-symmetric pairs from the centre outwards, so an
 # owner of whole pairs is centred exactly. A grid with a centre slot gives it
 # to the one owner in first, and otherwise the first pair is split between
@@ -220,15 +222,13 @@ proc centroid {rows cols first shares {stagger 0}} {
         set grid($mirror_r,$mirror_c) $best
     }
 
-    set ring [lrepeat [expr {$cols + 2}] dummy]
-    set result [list $ring]
+    set result {}
     for {set r 0} {$r < $rows} {incr r} {
         set line dummy
         for {set c 0} {$c < $cols} {incr c} {lappend line $grid($r,$c)}
         lappend line dummy
         lappend result $line
     }
-    lappend result $ring
     return $result
 }
 
@@ -281,8 +281,6 @@ set y [expr {$y + 1.0}]
 puts "gm_array: switch rows drawn"
 
 # draw the tail mirrors, 63 units with segment 0 in the centre
-# Each grid is kept near square in units, because every ring dummy is one
-# more device in every simulation of the extracted netlist.
 set mapping {dummy {VSS VSS VSS}}
 set shares {}
 for {set k 0} {$k < 6} {incr k} {

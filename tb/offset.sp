@@ -1,18 +1,21 @@
-* phetank detector and comparator trip
+* phetank trip of the detector, comparator and bias tree
 
 .include $ROOT/build/kitcells.spice
 
-* supply, enable and the bias tree's currents
+* supply, enable and the reference current
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-idet vdd idet 0.25u
-icmp icmp 0 0.5u
-ith vdd ith 0.25u
+iref vdd iref 2u
+
+* bias tree, with the squarer's tail diode on ISQ
+xbias vdd 0 iref en nbias idet icmp ith isq bias_tree
+XMSB isq isq 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 * Tank-like drive: the lower coil node stays put while the upper one carries the swing
-* The differential peak holds at 250 mV for 20 us, then falls at 2 mV/us through the trip.
+* The differential peak holds at 300 mV for 20 us, then falls at 2 mV/us to 100 mV, which
+* brackets the trip at every corner and crossing.
 .param base=1.2
-bswing swing 0 v = time < 20u ? 0.25 : max(0.15, 0.25 - 2e3 * (time - 20u))
+bswing swing 0 v = time < 20u ? 0.3 : max(0.1, 0.3 - 2e3 * (time - 20u))
 bcoilp coilp_drive 0 v = {base} + v(swing) * max(sin(6.2832e6 * time), 0)
 bcoiln coiln_drive 0 v = {base} + v(swing) * max(-sin(6.2832e6 * time), 0)
 rcoilp coilp_drive coilp 1k
@@ -27,20 +30,22 @@ xbuf comp_raw 0 0 vdd vdd comp sky130_fd_sc_hd__buf_1
 
 .control
 save v(swing) v(det) v(ith) v(comp)
-tran 5n 75u 0 10n
+tran 5n 120u 0 10n
 
-* Read the comparator input's gain against the swing while it is still above the trip
+* find the trip, then read the comparator input's gain against the swing just above it
+* COMP is judged at 0.9 V, within 10% of half the supply at every corner.
 let margin = v(det) - v(ith)
-meas tran margin_high find margin at=22u
-meas tran swing_high find v(swing) at=22u
-meas tran margin_low find margin at=27u
-meas tran swing_low find v(swing) at=27u
-* The offset is read at tt alone, so COMP is judged at half of 1.8 V
 meas tran trip_time when v(comp)=0.9 fall=1 from=20u
 meas tran trip_swing find v(swing) at=trip_time
+let before_trip = trip_time - 6u
+let near_trip = trip_time - 1u
+meas tran margin_high find margin at=$&before_trip
+meas tran swing_high find v(swing) at=$&before_trip
+meas tran margin_low find margin at=$&near_trip
+meas tran swing_low find v(swing) at=$&near_trip
 let gain = (margin_high - margin_low) / (swing_high - swing_low)
 let trip_mv = 1e3 * trip_swing
-let trip_input_mv = 1e3 * (trip_swing - 0.212) * gain
+let trip_input_mv = 1e3 * (trip_swing - 0.204) * gain
 let detector_gain = gain
 print trip_mv trip_input_mv detector_gain
 .endc

@@ -1,5 +1,6 @@
 # Whole-circuit bench
 
+import argparse
 import math
 import os
 import resource
@@ -246,6 +247,10 @@ def model_figures(vdd, quality, rp, code):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Whole-circuit bench")
+    parser.add_argument("--sweep", action="store_true",
+                        help="run the code sweep and the model under a mismatch seed too")
+    arguments = parser.parse_args()
     vdd = float(setting("SIGNOFF_VDD"))
     quality = float(setting("SIGNOFF_COIL_Q", "12"))
     if quality <= 0:
@@ -319,7 +324,7 @@ def main():
     figures["regulated"] = regulated
 
     # sweep codes near the lock
-    if code is not None and seed:
+    if code is not None and seed and not arguments.sweep:
         progress(f"code sweep skipped under mismatch seed {seed}")
     elif code is not None:
         lowest = lowest_tripping(vdd, rp, code)
@@ -329,7 +334,7 @@ def main():
             figures["code_error_lsb"] = code - (lowest + 1)
 
     # compare the model's search with the transistors' and estimate the phase noise
-    if seed:
+    if seed and not arguments.sweep:
         progress(f"model skipped under mismatch seed {seed}")
     else:
         figures.update(model_figures(vdd, quality, rp, code))

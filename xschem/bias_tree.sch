@@ -84,8 +84,8 @@ C {devices/lab_pin.sym} -1020 -220 0 0 {name=l13 lab=IREF}
 C {devices/lab_pin.sym} -980 -190 0 1 {name=l14 lab=N0}
 C {devices/lab_pin.sym} -980 -220 0 1 {name=l15 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 -80 0 0 {name=MNI0
-W=1
-L=4
+W=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -120,8 +120,8 @@ C {devices/lab_pin.sym} -880 -220 0 0 {name=l21 lab=IREF}
 C {devices/lab_pin.sym} -840 -190 0 1 {name=l22 lab=N0}
 C {devices/lab_pin.sym} -840 -220 0 1 {name=l23 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -860 -80 0 0 {name=MNI1
-W=1
-L=4
+W=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -156,8 +156,8 @@ C {devices/lab_pin.sym} -740 -220 0 0 {name=l29 lab=IREF}
 C {devices/lab_pin.sym} -700 -190 0 1 {name=l30 lab=N0}
 C {devices/lab_pin.sym} -700 -220 0 1 {name=l31 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -720 -80 0 0 {name=MNI2
-W=1
-L=4
+W=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -192,8 +192,8 @@ C {devices/lab_pin.sym} -600 -220 0 0 {name=l37 lab=IREF}
 C {devices/lab_pin.sym} -560 -190 0 1 {name=l38 lab=N0}
 C {devices/lab_pin.sym} -560 -220 0 1 {name=l39 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -580 -80 0 0 {name=MNI3
-W=1
-L=4
+W=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -228,8 +228,8 @@ C {devices/lab_pin.sym} -460 -220 0 0 {name=l45 lab=IREF}
 C {devices/lab_pin.sym} -420 -190 0 1 {name=l46 lab=N0}
 C {devices/lab_pin.sym} -420 -220 0 1 {name=l47 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -440 -80 0 0 {name=MNI4
-W=1
-L=4
+W=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -264,8 +264,8 @@ C {devices/lab_pin.sym} -320 -220 0 0 {name=l53 lab=IREF}
 C {devices/lab_pin.sym} -280 -190 0 1 {name=l54 lab=N0}
 C {devices/lab_pin.sym} -280 -220 0 1 {name=l55 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -80 0 0 {name=MNI5
-W=1
-L=4
+W=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -300,8 +300,8 @@ C {devices/lab_pin.sym} -180 -220 0 0 {name=l61 lab=IREF}
 C {devices/lab_pin.sym} -140 -190 0 1 {name=l62 lab=N0}
 C {devices/lab_pin.sym} -140 -220 0 1 {name=l63 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -160 -80 0 0 {name=MNI6
-W=1
-L=4
+W=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -336,8 +336,8 @@ C {devices/lab_pin.sym} -40 -220 0 0 {name=l69 lab=IREF}
 C {devices/lab_pin.sym} 0 -190 0 1 {name=l70 lab=N0}
 C {devices/lab_pin.sym} 0 -220 0 1 {name=l71 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -80 0 0 {name=MNI7
-W=1
-L=4
+W=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -353,7 +353,8 @@ C {devices/lab_pin.sym} 0 -110 0 1 {name=l72 lab=N0}
 C {devices/lab_pin.sym} -40 -80 0 0 {name=l73 lab=NG}
 C {devices/lab_pin.sym} 0 -50 0 1 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 0 -80 0 1 {name=l75 lab=VSS}
-T {Input, 8 units of 1/4 at 0.25 uA, with a 1/1 cascode on each.
+T {Input, 8 units of 2/20 at 0.25 uA, with a 1/1 cascode on each. Their 40 um2 of gate
+near strong inversion holds each branch within about 1% over mismatch.
 Every mirror is built from separate single-finger units, because the kit's ss and ff
 models move a multi-finger device by up to 10% against the same number of units.} -1000 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1150 -80 0 0 {name=MEN0
@@ -394,8 +395,8 @@ C {devices/lab_pin.sym} 180 -220 0 0 {name=l81 lab=IREF}
 C {devices/lab_pin.sym} 220 -190 0 1 {name=l82 lab=N1}
 C {devices/lab_pin.sym} 220 -220 0 1 {name=l83 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -80 0 0 {name=MNM0
-W=1
-L=4
+W=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -432,8 +433,8 @@ C {devices/lab_pin.sym} 400 -220 0 0 {name=l89 lab=IREF}
 C {devices/lab_pin.sym} 440 -190 0 1 {name=l90 lab=N2}
 C {devices/lab_pin.sym} 440 -220 0 1 {name=l91 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 420 -80 0 0 {name=MNC0
-W=1
-L=4
+W=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -468,8 +469,8 @@ C {devices/lab_pin.sym} 540 -220 0 0 {name=l97 lab=IREF}
 C {devices/lab_pin.sym} 580 -190 0 1 {name=l98 lab=N2}
 C {devices/lab_pin.sym} 580 -220 0 1 {name=l99 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -80 0 0 {name=MNC1
-W=1
-L=4
+W=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -611,8 +612,8 @@ C {devices/lab_pin.sym} -1130 -1000 0 1 {name=l130 lab=VDD}
 T {Minimum size. Holds PB, and PC through RP,
 at VDD when disabled.} -1330 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -1000 0 0 {name=MPD0
-W=1
-L=2
+W=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -625,7 +626,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -580 -1030 0 1 {name=l131 lab=VDD}
-C {devices/lab_pin.sym} -620 -1000 0 0 {name=l132 lab=PB}
+C {devices/lab_pin.sym} -620 -1000 0 0 {name=l132 lab=PBT}
 C {devices/lab_pin.sym} -580 -970 0 1 {name=l133 lab=P1}
 C {devices/lab_pin.sym} -580 -1000 0 1 {name=l134 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -860 0 0 {name=MPDC0
@@ -643,12 +644,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -580 -890 0 1 {name=l135 lab=P1}
-C {devices/lab_pin.sym} -620 -860 0 0 {name=l136 lab=PC}
+C {devices/lab_pin.sym} -620 -860 0 0 {name=l136 lab=PCT}
 C {devices/lab_pin.sym} -580 -830 0 1 {name=l137 lab=IDET}
 C {devices/lab_pin.sym} -580 -860 0 1 {name=l138 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -460 -1000 0 0 {name=MPD1
-W=1
-L=2
+W=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -661,7 +662,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -440 -1030 0 1 {name=l139 lab=VDD}
-C {devices/lab_pin.sym} -480 -1000 0 0 {name=l140 lab=PB}
+C {devices/lab_pin.sym} -480 -1000 0 0 {name=l140 lab=PBT}
 C {devices/lab_pin.sym} -440 -970 0 1 {name=l141 lab=P1}
 C {devices/lab_pin.sym} -440 -1000 0 1 {name=l142 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -460 -860 0 0 {name=MPDC1
@@ -679,7 +680,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -440 -890 0 1 {name=l143 lab=P1}
-C {devices/lab_pin.sym} -480 -860 0 0 {name=l144 lab=PC}
+C {devices/lab_pin.sym} -480 -860 0 0 {name=l144 lab=PCT}
 C {devices/lab_pin.sym} -440 -830 0 1 {name=l145 lab=IDET}
 C {devices/lab_pin.sym} -440 -860 0 1 {name=l146 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -530 -700 0 0 {name=MEN5
@@ -703,8 +704,8 @@ C {devices/lab_pin.sym} -510 -700 0 1 {name=l150 lab=VSS}
 T {0.25 uA to the detector bleeds.
 Minimum switch to VSS.} -600 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -240 -1000 0 0 {name=MPT0
-W=1
-L=2
+W=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -717,7 +718,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -220 -1030 0 1 {name=l151 lab=VDD}
-C {devices/lab_pin.sym} -260 -1000 0 0 {name=l152 lab=PB}
+C {devices/lab_pin.sym} -260 -1000 0 0 {name=l152 lab=PBT}
 C {devices/lab_pin.sym} -220 -970 0 1 {name=l153 lab=P2}
 C {devices/lab_pin.sym} -220 -1000 0 1 {name=l154 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -240 -860 0 0 {name=MPTC0
@@ -735,12 +736,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -220 -890 0 1 {name=l155 lab=P2}
-C {devices/lab_pin.sym} -260 -860 0 0 {name=l156 lab=PC}
+C {devices/lab_pin.sym} -260 -860 0 0 {name=l156 lab=PCT}
 C {devices/lab_pin.sym} -220 -830 0 1 {name=l157 lab=ITH}
 C {devices/lab_pin.sym} -220 -860 0 1 {name=l158 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -1000 0 0 {name=MPT1
-W=1
-L=2
+W=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -753,7 +754,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -80 -1030 0 1 {name=l159 lab=VDD}
-C {devices/lab_pin.sym} -120 -1000 0 0 {name=l160 lab=PB}
+C {devices/lab_pin.sym} -120 -1000 0 0 {name=l160 lab=PBT}
 C {devices/lab_pin.sym} -80 -970 0 1 {name=l161 lab=P2}
 C {devices/lab_pin.sym} -80 -1000 0 1 {name=l162 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -860 0 0 {name=MPTC1
@@ -771,7 +772,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -80 -890 0 1 {name=l163 lab=P2}
-C {devices/lab_pin.sym} -120 -860 0 0 {name=l164 lab=PC}
+C {devices/lab_pin.sym} -120 -860 0 0 {name=l164 lab=PCT}
 C {devices/lab_pin.sym} -80 -830 0 1 {name=l165 lab=ITH}
 C {devices/lab_pin.sym} -80 -860 0 1 {name=l166 lab=VDD}
 T {0.25 uA threshold current. Works
@@ -1354,3 +1355,146 @@ T {Start-up kick. MPK0 (one unit, 0.125 uA) against four tail units
 in series keeps KICK high until NBIAS_ARRAY is within about 40 mV of
 its final level. The 0.42/1 follower MKF charges CA in about 0.3 us
 meanwhile, and stays off with KICK near VSS once the line has settled.} 2640 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -220 0 0 {name=MNMC1
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3420 -250 0 1 {name=l401 lab=PCT}
+C {devices/lab_pin.sym} 3380 -220 0 0 {name=l402 lab=IREF}
+C {devices/lab_pin.sym} 3420 -190 0 1 {name=l403 lab=N3}
+C {devices/lab_pin.sym} 3420 -220 0 1 {name=l404 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -80 0 0 {name=MNM1
+W=2
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3420 -110 0 1 {name=l405 lab=N3}
+C {devices/lab_pin.sym} 3380 -80 0 0 {name=l406 lab=NG}
+C {devices/lab_pin.sym} 3420 -50 0 1 {name=l407 lab=VSS}
+C {devices/lab_pin.sym} 3420 -80 0 1 {name=l408 lab=VSS}
+T {One unit, 0.25 uA into the
+threshold master.} 3320 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -1000 0 0 {name=MPR0
+W=2
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3420 -1030 0 1 {name=l409 lab=VDD}
+C {devices/lab_pin.sym} 3380 -1000 0 0 {name=l410 lab=PBT}
+C {devices/lab_pin.sym} 3420 -970 0 1 {name=l411 lab=P5}
+C {devices/lab_pin.sym} 3420 -1000 0 1 {name=l412 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3540 -1000 0 0 {name=MPR1
+W=2
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3560 -1030 0 1 {name=l413 lab=VDD}
+C {devices/lab_pin.sym} 3520 -1000 0 0 {name=l414 lab=PBT}
+C {devices/lab_pin.sym} 3560 -970 0 1 {name=l415 lab=P5}
+C {devices/lab_pin.sym} 3560 -1000 0 1 {name=l416 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -860 0 0 {name=MPRC0
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3420 -890 0 1 {name=l417 lab=P5}
+C {devices/lab_pin.sym} 3380 -860 0 0 {name=l418 lab=PCT}
+C {devices/lab_pin.sym} 3420 -830 0 1 {name=l419 lab=PBT}
+C {devices/lab_pin.sym} 3420 -860 0 1 {name=l420 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3540 -860 0 0 {name=MPRC1
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3560 -890 0 1 {name=l421 lab=P5}
+C {devices/lab_pin.sym} 3520 -860 0 0 {name=l422 lab=PCT}
+C {devices/lab_pin.sym} 3560 -830 0 1 {name=l423 lab=PBT}
+C {devices/lab_pin.sym} 3560 -860 0 1 {name=l424 lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 3700 -860 0 0 {name=RPT
+W=0.35
+L=600
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3700 -890 0 1 {name=l425 lab=PBT}
+C {devices/lab_pin.sym} 3700 -830 0 1 {name=l426 lab=PCT}
+C {devices/lab_pin.sym} 3680 -860 0 0 {name=l427 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3860 -1000 0 0 {name=MEN6
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3880 -1030 0 1 {name=l428 lab=VDD}
+C {devices/lab_pin.sym} 3840 -1000 0 0 {name=l429 lab=EN}
+C {devices/lab_pin.sym} 3880 -970 0 1 {name=l430 lab=PBT}
+C {devices/lab_pin.sym} 3880 -1000 0 1 {name=l431 lab=VDD}
+T {Threshold master, 2 units of 2/20 at 0.125 uA, fed by
+MNM1 and shared with the detector and threshold outputs alone.
+Its units and MNM1 run near strong inversion with 40 um2 of gate
+each, because ITH x RTH sets the trip: 1.1% sigma of ITH
+over 30 seeds, against 6.3% with the small units. It is kept
+off PB, since its 2 pF of gate would slow the array's bias.} 3320 -1200 0 0 0.2 0.2 {}

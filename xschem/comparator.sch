@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 1960 -700 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {Parks TAIL at VSS while EN is low.} 1880 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -560 -300 0 0 {name=MIP
 W=300
-L=0.35
+L=0.7
 nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -145,13 +145,13 @@ C {devices/lab_pin.sym} -540 -330 0 1 {name=l25 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -580 -300 0 0 {name=l26 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} -540 -270 0 1 {name=l27 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} -540 -300 0 1 {name=l28 sig_type=std_logic lab=TAIL}
-T {300/0.35 (105 um2) for 0.6 mV VT mismatch.
+T {300/0.7 (210 um2) for 0.4 mV VT mismatch.
 Short L keeps VSG near 0.63 V at tt and
 0.47 V at ff, so the pair takes ITH up to
 about 1.5 V at ff. Bulk tied to TAIL.} -620 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -60 -300 0 0 {name=MIM
 W=300
-L=0.35
+L=0.7
 nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -169,8 +169,8 @@ C {devices/lab_pin.sym} -40 -270 0 1 {name=l31 sig_type=std_logic lab=DM}
 C {devices/lab_pin.sym} -40 -300 0 1 {name=l32 sig_type=std_logic lab=TAIL}
 T {Matches MIP.} -120 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 -300 0 0 {name=MDP
-W=1.5
-L=12
+W=2
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -186,12 +186,13 @@ C {devices/lab_pin.sym} 460 -330 0 1 {name=l33 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l34 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 460 -270 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 460 -300 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {Diode load, 18 um2. Smaller mirrors are
-faster but add offset (1x8 mirrors gave
-1.7 mV sigma in all against 1.2 mV).} 380 -240 0 0 0.2 0.2 {}
+T {Diode load, 32 um2. It takes the trip's sigma
+with the bias tree from 1.67 to 1.58 mV at the
+input against the 18 um2 load, for about 0.1 us
+more delay at 3 mV of overdrive.} 380 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 -300 0 0 {name=MDM
-W=1.5
-L=12
+W=2
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -209,8 +210,8 @@ C {devices/lab_pin.sym} 960 -270 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 -300 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {Matches MDP.} 880 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 -300 0 0 {name=MNP
-W=1.5
-L=12
+W=2
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -228,8 +229,8 @@ C {devices/lab_pin.sym} 1460 -270 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1460 -300 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {1:1 copy of the DP current into MPY.} 1380 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 -300 0 0 {name=MNM
-W=1.5
-L=12
+W=2
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -340,7 +341,7 @@ C {devices/lab_pin.sym} 1460 70 0 1 {name=l65 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1420 100 0 0 {name=l66 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1460 130 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1460 100 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {Same size as MDP at half the current.} 1380 160 0 0 0.2 0.2 {}
+T {NB diode, 0.125 uA.} 1380 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 100 0 0 {name=MNO
 W=1.5
 L=12
@@ -521,7 +522,7 @@ C {devices/lab_pin.sym} -40 900 0 1 {name=l104 sig_type=std_logic lab=VSS}
 T {L of 0.5 cuts the leakage with EN low.} -120 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -560 1300 0 0 {name=RTH
 W=0.35
-L=286
+L=270
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -529,8 +530,11 @@ N -560 1270 -560 1240 {lab=ITH}
 C {devices/lab_pin.sym} -560 1240 0 1 {name=l105 sig_type=std_logic lab=ITH}
 C {devices/lab_pin.sym} -560 1330 0 1 {name=l106 sig_type=std_logic lab=INM}
 C {devices/lab_pin.sym} -580 1300 0 0 {name=l107 sig_type=std_logic lab=VSS}
-T {286 kOhm. ITH puts 71 mV on it, which
-sets the trip at 212 mV swing.} -620 1360 0 0 0.2 0.2 {}
+T {270 um, drawn as 10 segments whose contact
+heads add about 9 kOhm, so 279 kOhm in all.
+ITH puts 69.7 mV on it, which sets the trip
+near 204 mV of swing, 8 mV below 212 mV, so
+that both crossings keep equal room.} -620 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -60 1300 0 0 {name=CTH model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 N -60 1270 -60 1240 {lab=ITH}
 C {devices/lab_pin.sym} -60 1240 0 1 {name=l108 sig_type=std_logic lab=ITH}

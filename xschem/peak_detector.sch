@@ -14,7 +14,7 @@ C {devices/ipin.sym} -560 -780 0 0 {name=p5 lab=IBIAS}
 C {devices/opin.sym} -560 -750 0 0 {name=p6 lab=DET}
 C {devices/opin.sym} -560 -720 0 0 {name=p7 lab=REF}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -700 0 0 {name=MFP
-W=4
+W=8
 L=20
 nf=1
 mult=1
@@ -31,11 +31,12 @@ C {devices/lab_pin.sym} -180 -730 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -220 -700 0 0 {name=l2 sig_type=std_logic lab=COILP}
 C {devices/lab_pin.sym} -180 -670 0 1 {name=l3 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} -180 -700 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {80 um2 for 0.6 mV VT mismatch. Low W/L
-drops DET by 0.1 V, which keeps it
-inside the comparator input range.} -260 -640 0 0 0.2 0.2 {}
+T {160 um2 for 0.43 mV VT mismatch, so that
+the trip's sigma holds its budget. Low W/L
+drops DET, which keeps it inside the
+comparator input range.} -260 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -700 0 0 {name=MFN
-W=4
+W=8
 L=20
 nf=1
 mult=1
@@ -54,7 +55,7 @@ C {devices/lab_pin.sym} 220 -670 0 1 {name=l7 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 220 -700 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {Matches MFP.} 140 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -700 0 0 {name=MFR
-W=4
+W=8
 L=20
 nf=1
 mult=1
