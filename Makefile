@@ -85,7 +85,7 @@ crossing-samples: all
 	  --samples 5 -j $(JOBS) --out build/crossing_samples
 	@cat build/crossing_samples/spec/table.md
 
-# code sweep and model on one mismatch sample at each corner and coil
+# code sweep on one mismatch sample at each corner and coil
 sweeps: all
 	signoff sim $(DESIGN) sweep --corner tt,ss,ff --at coil_q=4,12 --samples 1 -j $(JOBS) --out build/sweeps
 	@cat build/sweeps/spec/table.md

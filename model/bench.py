@@ -30,14 +30,18 @@ def fit_core(vdd):
         progress(f"code {code}: I_unit {1e6 * fit.unit_current:.3f} uA, V_knee {1e3 * fit.knee:.1f} mV, "
                  f"worst fit error {100 * worst:.2f} % over {inside.sum()} periods")
 
-        detector = br.detector_run(vdd, code, data)
+        levels = br.reachable_levels(data)
+        if levels != br.LEVELS:
+            progress(f"code {code}: the array run reaches the detector levels from {1e3 * levels[0]:.0f} to "
+                     f"{1e3 * levels[-1]:.0f} mV alone, so {len(br.LEVELS) - len(levels)} are left out")
+        detector = br.detector_run(vdd, code, data, levels)
         margins, drifts, comps = br.level_margins(detector, vdd)
-        for level, margin, drift, comp in zip(br.LEVELS, margins, drifts, comps):
+        for level, margin, drift, comp in zip(levels, margins, drifts, comps):
             progress(f"code {code}: swing {1e3 * level:.0f} mV, margin {1e3 * margin:+.2f} mV "
                      f"(drift {1e3 * drift:+.2f} mV over the last 2 us), COMP {'high' if comp else 'low'}")
             if (margin > br.COMP_GUARD and not comp) or (margin < -br.COMP_GUARD and comp):
                 raise SystemExit(f"model: COMP disagrees with the detector margin at {1e3 * level:.0f} mV")
-        trip = pm.trip_amplitude(br.LEVELS, margins)
+        trip = pm.trip_amplitude(levels, margins)
         progress(f"code {code}: trip amplitude {1e3 * trip:.1f} mV")
 
         # supply current at the periods nearest the trip
@@ -46,7 +50,7 @@ def fit_core(vdd):
         trips.append(trip)
         supplies.append(float(np.mean(supply[near])))
         records[code] = {"amplitude": amplitude.tolist(), "conductance": conductance.tolist(),
-                         "supply": supply.tolist(), "levels": list(br.LEVELS), "margins": margins.tolist()}
+                         "supply": supply.tolist(), "levels": list(levels), "margins": margins.tolist()}
     return pm.Core(tuple(br.ARRAY_CODES), tuple(fits), tuple(trips), tuple(supplies)), records
 
 

@@ -96,15 +96,33 @@ def cycle_conductance(data, start=0.0):
     return np.array(amplitude), np.array(conductance), np.array(supply)
 
 
+def period_swings(data):
+    """Half the peak-to-peak differential swing of each period of an array run."""
+    t = data["time"]
+    differential = data["v(coilp)"] - data["v(coiln)"]
+    spans = periods(data)
+    swings = [0.5 * (np.max(differential[(t >= a) & (t <= b)]) - np.min(differential[(t >= a) & (t <= b)]))
+              for a, b in spans]
+    return spans, np.array(swings)
+
+
+def reachable_levels(data):
+    """The LEVELS that some period of the array run swings within 5% of.
+
+    Where the corner's array is stronger than the ramp's aim, the ramp starts
+    above the lowest levels, so those are left out of the replay.
+    """
+    _, swings = period_swings(data)
+    return tuple(level for level in LEVELS if np.min(np.abs(swings / level - 1)) <= 0.05)
+
+
 def replay_period(data, amplitude):
     """One period of COILP and COILN near AMPLITUDE, scaled to it and made to wrap smoothly."""
     t = data["time"]
     differential = data["v(coilp)"] - data["v(coiln)"]
     common = (data["v(coilp)"] + data["v(coiln)"]) / 2
-    spans = periods(data)
-    swings = [0.5 * (np.max(differential[(t >= a) & (t <= b)]) - np.min(differential[(t >= a) & (t <= b)]))
-              for a, b in spans]
-    nearest = int(np.argmin(np.abs(np.array(swings) - amplitude)))
+    spans, swings = period_swings(data)
+    nearest = int(np.argmin(np.abs(swings - amplitude)))
     if abs(swings[nearest] / amplitude - 1) > 0.05:
         raise wf.WaveformError(f"the array run never swung within 5% of {1e3 * amplitude:.0f} mV")
     left, right = spans[nearest]
@@ -197,9 +215,9 @@ cw_coiln coiln 0 60f
 """
 
 
-def detector_run(vdd, code, data):
-    """Detector and comparator on the array's own waveform at CODE, stepped through LEVELS."""
-    sources, ends = replay_sources(data, LEVELS)
+def detector_run(vdd, code, data, levels=LEVELS):
+    """Detector and comparator on the array's own waveform at CODE, stepped through the levels."""
+    sources, ends = replay_sources(data, levels)
     body = detector_lines(vdd) + sources
     name = f"detector_code_{code}"
     text = whole.deck(f"phetank detector run, code {code}", body, ends[-1], DETECTOR_SAVED, f"{name}.txt")

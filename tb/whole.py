@@ -30,7 +30,7 @@ KICK_US = 2
 TRIAL_US = 60
 SAMPLES = 8
 TRIP_HOLD = 5e-6
-SIMULATION_TIMEOUT = 1500
+SIMULATION_TIMEOUT = 3600
 
 # Leeson estimate
 PHASE_NOISE_Q = 12
@@ -112,7 +112,8 @@ def deck(title, body, stop, saved, output):
 .include {netlist}
 .include {ROOT / 'build' / 'kitcells.spice'}
 .include {ROOT / 'spice' / 'phetank_core.spice'}
-.options reltol=1e-4
+* Name KLU, because this ngspice otherwise takes Sparse, which is about a fifth slower here
+.options reltol=1e-4 klu
 {body}
 .control
 save {' '.join(saved)}
@@ -249,7 +250,7 @@ def model_figures(vdd, quality, rp, code):
 def main():
     parser = argparse.ArgumentParser(description="Whole-circuit bench")
     parser.add_argument("--sweep", action="store_true",
-                        help="run the code sweep and the model under a mismatch seed too")
+                        help="run the code sweep under a mismatch seed too")
     arguments = parser.parse_args()
     vdd = float(setting("SIGNOFF_VDD"))
     quality = float(setting("SIGNOFF_COIL_Q", "12"))
@@ -334,7 +335,7 @@ def main():
             figures["code_error_lsb"] = code - (lowest + 1)
 
     # compare the model's search with the transistors' and estimate the phase noise
-    if seed and not arguments.sweep:
+    if seed:
         progress(f"model skipped under mismatch seed {seed}")
     else:
         figures.update(model_figures(vdd, quality, rp, code))

@@ -196,6 +196,17 @@ def test_replay_period_scales_to_the_level():
         br.replay_period(data, 0.30)
 
 
+def test_reachable_levels_follow_the_run_swing():
+    t = np.linspace(0, 40e-6, 40001)
+    amplitude = 0.15 + 0.15 * t / t[-1]
+    differential = amplitude * np.sin(2 * np.pi * 1e6 * t)
+    data = {"time": t, "v(coilp)": 1.3 + differential / 2, "v(coiln)": 1.3 - differential / 2}
+    assert br.reachable_levels(data) == (0.16, 0.19, 0.22, 0.25, 0.28)
+    assert br.reachable_levels(sine_run(0.25, 150e-6)) == (0.25,)
+    with pytest.raises(wf.WaveformError):
+        br.reachable_levels(sine_run(0.25, 150e-6, periods=2))
+
+
 def test_printed_reads_ngspice_lines():
     log = "resonance_hz        =  1.001380e+06\nnoise_factor[0] = 3.2e+00\nNo. of Data Rows : 2\nx = garbled\n"
     values = br.printed(log)

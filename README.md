@@ -75,10 +75,13 @@ Other design runs, outside CI, use `tb/design.toml`:
 
 | Target | Runs |
 | --- | --- |
-| `make layout` | Draws gm_array into `build/gds/gm_array.gds` with Magic |
+| `make layout` | Draws gm_array, bias_tree, peak_detector and comparator into `build/gds/` with Magic |
 | `make trials CORNER=ss Q=12` | Each calibration trial's margin against the steady margin at its code |
-| `make offset` | Detector and comparator trip over 30 mismatch samples at tt |
+| `make offset` | Trip of detector, comparator and bias tree over 30 mismatch samples at tt, ss, ff and both crossings |
 | `make crossings` | Each block's shortest bench at the two crossings, side by side (`JOBS=4`) |
+| `make crossing-samples` | The whole circuit at both crossings and both coils, five mismatch samples each |
+| `make sweeps` | The whole circuit with its code sweep on one mismatch sample at each corner and coil |
+| `make window` | The model at every corner and crossing, then its locked swing at the trip's mean and 3 sigma (after `make offset`) |
 | `make model CORNER=ss` | The model's block runs and figures at one corner |
 | `make records` | The model at tt, ss and ff, then its lock against coil Q and its search margins in `build/records` |
 | `make tank-table` | The model at tt, then `tb/tank_table.svh`, the FSM testbench's tank |
@@ -113,7 +116,7 @@ make check
 | --- | --- |
 | `xschem/` | Leaf schematics: gm_array, bias_tree, peak_detector, comparator, clock_squarer |
 | `spice/` | `phetank_core`, which joins the leaves, and the FSM's d_cosim fragment |
-| `layout/` | Magic script that draws gm_array |
+| `layout/` | Magic scripts that draw gm_array, bias_tree, peak_detector and comparator |
 | `rtl/` | Calibration FSM in SystemVerilog |
 | `model/` | Python model of swing against code, coil Q and corner, its block runs, records and the FSM testbench's tank table |
 | `flow/` | The FSM's stock-flow script, its configuration and constraints |
