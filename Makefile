@@ -85,9 +85,9 @@ crossing-samples: all
 	  --samples 5 -j $(JOBS) --out build/crossing_samples
 	@cat build/crossing_samples/spec/table.md
 
-# code sweep on one mismatch sample at each corner and coil
+# code sweep on two mismatch samples at each corner and coil
 sweeps: all
-	signoff sim $(DESIGN) sweep --corner tt,ss,ff --at coil_q=4,12 --samples 1 -j $(JOBS) --out build/sweeps
+	signoff sim $(DESIGN) sweep --corner tt,ss,ff --at coil_q=4,12 --samples 2 -j $(JOBS) --out build/sweeps
 	@cat build/sweeps/spec/table.md
 
 # model's locked swing at the trip's mean and 3 sigma, every corner and crossing

@@ -80,7 +80,7 @@ Other design runs, outside CI, use `tb/design.toml`:
 | `make offset` | Trip of detector, comparator and bias tree over 30 mismatch samples at tt, ss, ff and both crossings |
 | `make crossings` | Each block's shortest bench at the two crossings, side by side (`JOBS=4`) |
 | `make crossing-samples` | The whole circuit at both crossings and both coils, five mismatch samples each |
-| `make sweeps` | The whole circuit with its code sweep on one mismatch sample at each corner and coil |
+| `make sweeps` | The whole circuit with its code sweep on two mismatch samples at each corner and coil |
 | `make window` | The model at every corner and crossing, then its locked swing at the trip's mean and 3 sigma (after `make offset`) |
 | `make model CORNER=ss` | The model's block runs and figures at one corner |
 | `make records` | The model at tt, ss and ff, then its lock against coil Q and its search margins in `build/records` |
