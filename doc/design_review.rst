@@ -173,3 +173,59 @@ e23d126.
        swing.
      - Row lock_code, ``make trials`` (tables in ``doc/corners.md``), and the smoke test's lock time of
        235 clocks.
+
+Review of the landed design
+---------------------------
+
+The design that first met the whole specification was read as netlists and waveforms, with held-out whole
+runs and 30-seed offset decks with and without the real bias tree. Its findings carry on the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - ``tb/offset.sp`` fed IDET, ICMP and ITH from ideal sources. With the real bias tree, 30 seeds at
+       tt tripped at 150.0 to 236.9 mV of swing, 5.19 mV of sigma at the comparator input against the
+       1.667 mV that 5 mV at 3 sigma allows. ITH's small mirrors near weak inversion spread it by 6.3%.
+     - serious
+     - NMOS input units and a threshold master of its own with 2/20 units (ITH sigma 1.1%), detector
+       followers of 8/20, comparator pair of 300/0.7 with 2/16 mirrors, RTH of 270 um in ten segments
+       (trip about 8 mV lower), and the offset deck with the real tree and the gain read just before the
+       trip. With the extracted sensing path 3 sigma is 4.96 mV at tt, 4.39 mV at ff and 4.27 mV at the
+       slow crossing, but 5.78 mV at ss and 6.10 mV at the fast hot crossing, which stand in
+       ``signoff/pending`` after three attempts.
+     - ``make offset`` (table in ``doc/corners.md``), row trip_spread (10 samples at tt) and the planted
+       fault ``tests/faults/ith_small_units.patch``.
+   * - R17
+     - The amplitude row's samples sit at the lock's corners, and the crossings, where the passives' and
+       the transistors' corners add, ran only nominal (299.3 mV at the fast hot crossing with a Q of 12).
+     - serious
+     - The crossings run with five samples and both coils, two rows of their own at the two tightest
+       cases, and the model's locked swing at the trip's mean and 3 sigma at every corner and crossing
+       (170.7 to 318.8 mV).
+     - ``make crossing-samples``, ``signoff/crossings.toml`` (rows amplitude_fast_hot and
+       amplitude_slow_cold, two samples each), ``make window``.
+   * - R18
+     - ``tb/whole.py`` skipped the code sweep and the model under any seed, so lock_code and model_code
+       saw only a nominal, perfectly binary array.
+     - moderate
+     - ``tb/whole.py --sweep`` runs the sweep under a seed too. The whole bench of
+       ``signoff/phetank.toml`` uses it, so every CI run sweeps its two mismatch samples at each corner
+       and coil. The model stays nominal.
+     - The code error of the CI run's mismatch samples (``doc/corners.md``), and ``make sweeps``.
+   * - R19
+     - A whole run at tt with a Q of 12 took 554.8 s of CPU against 480 s, 144 of the array's 399
+       devices were rail-tied dummies, and the spec stage took 8540 s of CPU.
+     - moderate
+     - Dummies at row ends alone in every drawn block (289 array devices), KLU named in the whole
+       bench's decks, and the configurations run side by side in ``make check``.
+       In the ``.ci/run`` of commit 5f21244 one whole run at tt with a Q of 12 still took 1354.8 s of
+       CPU and the spec stage 24088 s, on a machine at least 2.4 times slower than the one behind the
+       budget, so the row stands in ``signoff/pending``.
+     - The CPU report of the CI run in ``doc/corners.md``.

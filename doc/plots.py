@@ -144,7 +144,7 @@ def calibration(run, name, out):
     axes[2].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(alpha=0.3)
-    fig.suptitle(f"Calibration at tt, Q of 12, transistors with the extracted array ({name})", fontsize=8)
+    fig.suptitle(f"Calibration at tt, Q of 12, transistors with the extracted array and sensing path ({name})", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "calibration_tt_q12.png")
     plt.close(fig)

@@ -33,7 +33,7 @@ def fit_core(vdd):
         levels = br.reachable_levels(data)
         if levels != br.LEVELS:
             progress(f"code {code}: the array run reaches the detector levels from {1e3 * levels[0]:.0f} to "
-                     f"{1e3 * levels[-1]:.0f} mV alone, so {len(br.LEVELS) - len(levels)} are left out")
+                     f"{1e3 * levels[-1]:.0f} mV alone, leaving out {len(br.LEVELS) - len(levels)} of them")
         detector = br.detector_run(vdd, code, data, levels)
         margins, drifts, comps = br.level_margins(detector, vdd)
         for level, margin, drift, comp in zip(levels, margins, drifts, comps):

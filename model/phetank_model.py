@@ -81,7 +81,8 @@ def interpolate(codes, values, code):
 def trip_amplitude(levels, margins, offset=0.0):
     """Swing at which the detector margin reaches the comparator's offset.
 
-    A cubic through the levels is solved between the two that bracket the trip.
+    A cubic through the levels is solved between the two that bracket the trip,
+    or a straight line through those two where the cubic does not cross there.
     """
     levels = np.asarray(levels, dtype=float)
     margins = np.asarray(margins, dtype=float) - offset
@@ -97,7 +98,11 @@ def trip_amplitude(levels, margins, offset=0.0):
     if above == 0:
         return float(levels[0])
     curve = np.polynomial.Polynomial.fit(levels, margins, 3)
-    return float(brentq(curve, levels[above - 1], levels[above]))
+    low, high = levels[above - 1], levels[above]
+    if curve(low) * curve(high) > 0:
+        # take the straight line through the bracket where the cubic misses it
+        return float(low + (high - low) * margins[above - 1] / (margins[above - 1] - margins[above]))
+    return float(brentq(curve, low, high))
 
 
 @dataclass

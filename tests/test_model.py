@@ -56,6 +56,11 @@ def test_fit_refuses_bad_points():
 LEVELS = [0.13, 0.16, 0.19, 0.22, 0.25, 0.28]
 
 
+def test_trip_takes_the_bracket_line_where_the_cubic_misses():
+    margins = [-0.03, -0.0005, 0.028, 0.029, 0.03, 0.031]
+    assert pm.trip_amplitude(LEVELS, margins) == pytest.approx(0.16 + 0.03 * 0.0005 / 0.0285, abs=1e-9)
+
+
 def test_trip_of_a_straight_margin():
     margins = [0.3 * (level - 0.2) for level in LEVELS]
     assert pm.trip_amplitude(LEVELS, margins) == pytest.approx(0.2, abs=1e-6)

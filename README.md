@@ -23,40 +23,54 @@ loss instead of being sized for the worst coil.
 ## Results
 
 These rows come from the `signoff run signoff/phetank.toml` that `.ci/run` made on a clean clone of
-commit 51390ca, and again with an identical `values.csv` on commit 02bc7c4 (1487 s of wall time), over the tt, ss and ff corners, coil Q of 4 and 12 and two mismatch samples a corner.
-In every run gm_array is its extracted layout (capacitance only) and the other four leaves are their
-schematics. signoff labels such rows "schematic" because those four leaves have no layout, so this table
-says "extracted array". The run ends SIGNOFF PASS, with every planted fault caught.
+commit 5f21244, over the tt, ss and ff corners, coil Q of 4 and 12 and two mismatch samples a corner. In
+every run gm_array, bias_tree, peak_detector and comparator are their extracted layouts (capacitance
+only), and the clock squarer is its schematic. signoff labels such rows "schematic" because one leaf has
+no layout, so this table says "extracted array and sensing path". Every row is met. The run ended
+SIGNOFF FAIL on one planted fault that was no longer caught, which `signoff/pending` now lists as a miss.
+With it listed, a run with these figures ends SIGNOFF OPEN, which is not a sign-off. That run was not made
+here.
 
 | Row | Result | Source | Status |
 | --- | --- | --- | --- |
-| works_typical | 1 at tt, Q of 4 and 12 | extracted array | met |
-| works_every_corner | 1 at every corner and coil | extracted array | met |
-| lock_time | 234.4 us | extracted array | met |
-| amplitude | 202.4 to 311.5 mV, highest at ss, Q of 12, sample 1 | extracted array | met |
-| lock_code | 0 LSB at every corner and coil | extracted array | met |
-| frequency | -0.06 to -0.22 % | extracted array | met |
-| duty_cycle | 48.6 to 52.6 %, worst at ss, Q of 12, sample 2 | extracted array | met |
-| supply_current | 38.9 uA at tt, Q of 12 | extracted array | met |
-| model_code | 0 LSB at every corner and coil | model against extracted array | met |
-| startup | 5.0 to 7.8 us, worst at tt, Q of 4 | extracted array | met |
-| clock_startup | 1.3 to 5.5 us, worst at ss, Q of 4 | extracted array | met |
-| squarer_stability | 68.2 deg at ff, 92.1 at ss | schematic | met |
+| works_typical | 1 at tt, Q of 4 and 12 | extracted array and sensing path | met |
+| works_every_corner | 1 at every corner and coil | extracted array and sensing path | met |
+| lock_time | 234.4 us | extracted array and sensing path | met |
+| amplitude | 190.1 to 267.9 mV, lowest at ff, Q of 4, sample 2 | extracted array and sensing path | met |
+| lock_code | -1 to 0 LSB, -1 at ff, Q of 12 | extracted array and sensing path | met |
+| frequency | -0.08 to -0.25 % | extracted array and sensing path | met |
+| duty_cycle | 49.8 to 54.0 %, worst at ss, Q of 4, sample 1 | extracted array and sensing path | met |
+| supply_current | 39.1 uA at tt, Q of 12 | extracted array and sensing path | met |
+| model_code | 0 to 1 LSB, 1 at ff, Q of 12 | model against extracted array and sensing path | met |
+| startup | 4.9 to 11.6 us, worst at tt, Q of 4 | extracted array and sensing path | met |
+| clock_startup | 2.3 to 6.5 us, worst at ss, Q of 4 | extracted array and sensing path | met |
+| squarer_stability | 68.3 deg at ff, 92.1 at ss | schematic | met |
 | fsm_bench, fsm_cases, fsm_reset | 0 failures in 66 cases, 0 unknown outputs | RTL in Icarus | met |
 | fsm_route, fsm_setup, fsm_hold | 0 violations, 797.56 ns setup and 0.10 ns hold slack | routed FSM, slow and fast corners | met |
-| disabled_current (own row) | 0.013 to 0.331 uA, worst at ff | extracted array | met |
-| model_amplitude (own row) | 193.6 to 253.0 mV | model | met |
-| phase_noise (stretch) | -130.7 to -127.6 dBc/Hz, worst at ff | model estimate from `.noise` | met |
-| current_lossy_coil (stretch) | 103.8 uA at ss, 85 C, Q of 4 | extracted array | met |
-| array_area (stretch) | 10831 um2 | extracted layout | measured |
+| disabled_current (own row) | 0.021 to 0.344 uA, worst at ff | extracted array and sensing path | met |
+| model_amplitude (own row) | 202.0 to 237.7 mV | model | met |
+| trip_spread (own row) | 1.378 mV sigma at the comparator input, 10 samples at tt | extracted sensing path | met |
+| phase_noise (stretch) | -130.3 to -128.4 dBc/Hz, worst at ff | model estimate from `.noise` | met |
+| current_lossy_coil (stretch) | 101.8 uA at ss, 85 C, Q of 4 | extracted array and sensing path | met |
+| array_area (stretch) | 8064 um2 | extracted layout | measured |
 
-`signoff run signoff/gm_array.toml` in the same CI run ends SIGNOFF PASS: DRC clean, LVS matched, the
-array's own row (swing at full code on a Q of 4 coil, at least 265 mV) met at every corner, and the planted
-layout fault caught by LVS. The four planted faults are an ITH pull-down (caught by disabled_current), a
-short REF bleed that raises the trip (caught by model_amplitude on the `model` bench), swapped gate straps
-in the array's layout (caught by LVS) and SATURATED taken from the lock code (caught by fsm_bench).
-`doc/datasheet.md` is the user guide with these figures, `doc/model.md` the model, `doc/logic.md` the
-FSM's testbench and flow, and `doc/corners.md` the crossing runs, trial margins and offset.
+In the same CI run `signoff/gm_array.toml`, `signoff/bias_tree.toml`, `signoff/peak_detector.toml` and
+`signoff/comparator.toml` end SIGNOFF PASS, each with zero DRC errors, an LVS match and its own row met at
+every corner on the extracted block, and `signoff/crossings.toml` ends SIGNOFF PASS with the locked swing
+at the two tightest crossings (272.7 to 291.7 mV fast and hot with the passives high at a Q of 12, 185.7
+to 191.0 mV slow and cold with the passives low at a Q of 4, two samples each). Of the planted faults, an
+ITH pull-down (caught by disabled_current), ITH drawn with small units (caught by trip_spread), swapped
+gate straps in the array's layout and swapped bleed drains in the detector's layout (caught by LVS) and
+SATURATED taken from the lock code (caught by fsm_bench) are caught. The short REF bleed still raises the
+model's trip by about 95 mV but no longer takes the model's swing at a Q of 4 over 320 mV (313.8 to 318.9
+mV), so it is a listed miss.
+
+Three items stand in `signoff/pending`: the trip's 3 sigma at the comparator input (5.78 mV at ss and
+6.10 mV at the fast hot crossing against 5 mV, met at tt, ff and the slow crossing), the crossing runs of
+`make crossing-samples` that were not run, and the CPU budget of a whole run (1354.8 s against 480 s).
+`make check` took 99 minutes of wall time on 8 cores. `doc/datasheet.md` is the user guide with these
+figures, `doc/model.md` the model, `doc/logic.md` the FSM's testbench and flow, and `doc/corners.md` the
+offset, crossing, sweep and CPU runs.
 
 ## Set up and run
 

@@ -1,11 +1,196 @@
-# Corners and the drawn array
+# Corners, mismatch and the drawn sensing path
 
-This page covers the design as it stands after the first cut was closed over the corners and the
-negative-gm array was drawn. Each table names the run that made it and says whether the array in it was
-the schematic or the extracted layout. The other blocks are always schematics. The design runs were made on the working
-tree that was committed as e23d126, except where a table says otherwise.
+This page records the design runs behind the corners: the trip's spread over mismatch, the locked swing
+at the crossings, the code sweep under mismatch, the drawn blocks and the CPU that a run costs. Each table
+names the run that made it and whether its blocks were schematics or extracted layouts. The clock squarer
+is always its schematic.
 
-## What changed since the first cut
+## What changed with the matched sensing path
+
+| Block | Change | Reason |
+| --- | --- | --- |
+| bias_tree | NMOS input units of 2/20 in place of 1/4, and a threshold master of its own (MPR0, MPR1 on PBT) whose 2/20 units feed IDET and ITH. The master on PB keeps its 1/2 units for the array, kick and squarer branches. 2.25 uA in all | ITH across RTH sets the trip. Its sigma was 6.3% of 0.25 uA with the small units near weak inversion and is 1.1% now (30 seeds at tt, tree alone). The 2 pF of the matched gates stays off PB, so the array's bias still settles in 1.2 to 4.4 us |
+| peak_detector | Followers MFP, MFN and MFR of 8/20 (160 um2) in place of 4/20 | The followers' threshold mismatch goes straight into DET less REF |
+| comparator | Input pair of 300/0.7 in place of 300/0.35, first-stage mirrors of 2/16 in place of 1.5/12, RTH of 270 um in place of 286 um | Offset, and the trip moved about 8 mV lower so that both crossings keep equal room. RTH is drawn in ten segments whose contact heads add about 9 kOhm |
+| gm_array | Dummies at the row ends alone, no dummy rows above and below the blocks: 289 devices in place of 399 | CPU of every whole run |
+| tb/whole.py | KLU named in every deck but the `.noise` one | This ngspice took Sparse when no solver was named (`failures/whole_on_sparse.md`) |
+| tb/offset.sp | The real bias tree in place of ideal IDET, ICMP and ITH, a drive from 300 to 100 mV, and the gain read just before the trip | `failures/offset_ideal_tree.md`, `failures/offset_ramp_floor.md`, `failures/offset_gain_at_ramp_start.md` |
+
+## Trip over mismatch
+
+`make offset` (`signoff sim tb/design.toml offset`) runs the bias tree, detector and comparator on a
+tank-shaped drive whose swing falls at 2 mV/us through the trip, over 30 fixed-seed samples a corner. The
+lower coil node sits at 1.2 V at every corner. The three blocks were extracted (commit 940d31c; signoff
+labels the rows "schematic" because the kit's output buffer has no layout). The trip is referred to the
+comparator input through each sample's own detector gain, read between 6 and 1 us before its trip.
+
+| Corner | Sigma at the input (mV) | 3 sigma (mV) | Sigma of the trip swing (mV) | Detector gain | Trip swing (mV) |
+| --- | --- | --- | --- | --- | --- |
+| tt, 1.8 V, 27 C | 1.652 | 4.96 | 5.09 | 0.327 to 0.355 | 178.5 to 200.4 |
+| ss, 1.62 V, -40 C | 1.926 | 5.78 | 5.06 | 0.376 to 0.397 | 185.7 to 206.9 |
+| ff, 1.98 V, 85 C | 1.463 | 4.39 | 6.16 | 0.265 to 0.302 | 154.5 to 180.3 |
+| ss, -40 C, 1.62 V, passives low | 1.423 | 4.27 | 5.71 | 0.303 to 0.337 | 138.5 to 163.1 |
+| ff, 85 C, 1.62 V, passives high | 2.034 | 6.10 | 5.28 | 0.353 to 0.375 | 217.1 to 238.0 |
+
+The combined 3 sigma is within 5 mV at the comparator input at tt, at ff and at the slow crossing. It is
+missed at ss (5.78 mV) and at the fast hot crossing (6.10 mV), where the detector's gain is highest, so
+the same spread of swing weighs more at the input. In swing, which is what the amplitude rows see, 3 sigma
+is 13.2 to 18.5 mV at every corner and crossing, inside the 21.7 mV that the amplitude budget allows.
+Row trip_spread holds the sigma in CI over 10 samples at tt. The ss miss stands in `signoff/pending`.
+
+These sizes were the third attempt. With the matched tree and the first detector and comparator, tt read
+1.86 mV. Larger followers alone gave 1.71 mV, the comparator pair of 300/0.7 with them 1.67 mV, mirrors of
+3/20 1.53 mV (with 1.25 us of delay at ss, too slow for the drawn comparator's own row), and mirrors of
+2/16 1.58 mV, all on schematics at tt (`build/scratch` runs of `tb/offset.sp`). With ideal bias currents the
+detector and comparator alone gave 1.29 mV, so the tree adds about 0.8 mV. A threshold master with a
+200 um cascode resistor in place of 600 um, which gives MNMC1 more room at ss, left ss unchanged (1.79
+against 1.79 mV, schematic).
+
+## Locked swing over the trip's spread
+
+`make window` fits the model at every corner and crossing (`signoff sim tb/design.toml model`, extracted
+array and sensing path, on commit 940d31c and, for the fast hot crossing, which needs the reachable
+levels of `model/block_runs.py`, on commit db47053), and then locks it with each code's trip moved by
+3 sigma of the offset run above, either way (`model/trip_window.py`).
+
+| Corner | Q | Sigma (mV) | Trip at -3, 0, +3 sigma (mV) | Lock code | Locked swing (mV) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 4 | 1.652 | 198.4, 214.5, 229.7 | 40, 42, 43 | 214.0, 230.1, 237.9 |
+| tt | 12 | 1.652 | 198.5, 214.7, 230.1 | 14, 15, 16 | 229.9, 253.1, 275.5 |
+| ss | 4 | 1.926 | 212.7, 229.0, 244.6 | 40, 42, 44 | 222.8, 237.7, 252.3 |
+| ss | 12 | 1.926 | 212.1, 228.6, 244.4 | 14, 15, 16 | 235.9, 257.0, 277.7 |
+| ff | 4 | 1.463 | 167.9, 185.9, 202.5 | 39, 41, 43 | 182.0, 202.0, 221.0 |
+| ff | 12 | 1.463 | 167.4, 185.5, 202.2 | 14, 15, 15 | 210.3, 237.3, 237.3 |
+| ss cold, passives low | 4 | 1.423 | 161.6, 176.4, 190.4 | 33, 35, 37 | 170.7, 187.1, 202.9 |
+| ss cold, passives low | 12 | 1.423 | 160.4, 175.2, 189.1 | 12, 13, 13 | 194.1, 216.6, 216.6 |
+| ff hot, passives high | 4 | 2.034 | 242.4, 261.2, 280.1 | 49, 51, 53 | 258.0, 274.3, 290.2 |
+| ff hot, passives high | 12 | 2.034 | 242.2, 261.5, 280.1 | 17, 18, 19 | 273.1, 296.3, 318.8 |
+
+Every locked swing lies within 150 to 320 mV. The window is tightest at the fast hot crossing with a Q of
+12, where the trip 3 sigma high locks at 318.8 mV, and at the slow cold crossing with a Q of 4, where the
+trip 3 sigma low locks at 170.7 mV. At the fast hot crossing the array runs of the model start above
+130 mV, so the model leaves out its lowest detector level there (`model/bench.py`).
+
+## Crossings with mismatch
+
+`make crossing-samples` runs `whole` at both crossings of `tb/design.toml` with both coils and five
+fixed-seed samples each, 20 runs. Only 3 of them ran before the target was stopped to leave the machine
+to CI (commit 940d31c, extracted array and sensing path), and the five samples of the fast hot crossing
+with a Q of 4 were run alone afterwards (`signoff sim tb/design.toml whole --corner ff_hot_passives_high
+--at coil_q=4 --samples 5`, commit 5f21244), so the target's table is not complete and stands in
+`signoff/pending`. `signoff/crossings.toml` holds the two tightest cases in every CI run with two
+samples each, from the same draw (its samples 1 and 2 at the slow cold crossing repeat those of the make
+target to the last digit). The figures below come from both, on the `.ci/run` of commit 5f21244 named
+under CPU below.
+
+| Crossing, coil | Sample | Lock code | Locked swing (mV) | Source |
+| --- | --- | --- | --- | --- |
+| ss, -40 C, 1.62 V, passives low, Q of 4 | 1 | 39 | 190.9 to 191.0 | CI row amplitude_slow_cold |
+| ss, -40 C, 1.62 V, passives low, Q of 4 | 2 | 35 | 185.6 to 185.7 | CI row amplitude_slow_cold |
+| ss, -40 C, 1.62 V, passives low, Q of 4 | 3 | 35 | 182.8 to 182.9 | `make crossing-samples` |
+| ff, 85 C, 1.62 V, passives high, Q of 4 | 1 | 55 | 274.3 to 274.4 | `signoff sim`, five samples |
+| ff, 85 C, 1.62 V, passives high, Q of 4 | 2 | 51 | 270.7 to 270.8 | `signoff sim`, five samples |
+| ff, 85 C, 1.62 V, passives high, Q of 4 | 3 | 52 | 272.6 to 272.7 | `signoff sim`, five samples |
+| ff, 85 C, 1.62 V, passives high, Q of 4 | 4 | 51 | 275.1 to 275.3 | `signoff sim`, five samples |
+| ff, 85 C, 1.62 V, passives high, Q of 4 | 5 | 57 | 268.8 to 268.9 | `signoff sim`, five samples |
+| ff, 85 C, 1.62 V, passives high, Q of 12 | 1 | 19 | 289.4 to 291.7 | CI row amplitude_fast_hot |
+| ff, 85 C, 1.62 V, passives high, Q of 12 | 2 | 17 | 269.2 to 272.7 | CI row amplitude_fast_hot |
+
+Every locked swing lies within 150 to 320 mV. The highest, 291.7 mV, leaves 28.3 mV to the limit, and the
+lowest, 182.9 mV, 32.9 mV. The model's window above reaches 318.8 and 170.7 mV at the same two cases,
+because 3 sigma lies beyond what two or three samples show.
+
+## Code sweep under mismatch
+
+The whole bench of `signoff/phetank.toml` runs `tb/whole.py --sweep`, so each of CI's two mismatch
+samples at every corner and coil runs its code sweep too. The model stays nominal. The figures come from
+the `.ci/run` of commit 5f21244 (extracted array and sensing path). The code error is the lock code less
+one above the lowest tripping code.
+
+| Corner | Q | Run | Lock code | Lowest tripping code | Code error (LSB) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 4 | nominal | 42 | 41 | 0 |
+| tt | 4 | sample 1 | 45 | 44 | 0 |
+| tt | 4 | sample 2 | 41 | 40 | 0 |
+| tt | 12 | nominal | 15 | 14 | 0 |
+| tt | 12 | sample 1 | 16 | 15 | 0 |
+| tt | 12 | sample 2 | 15 | 14 | 0 |
+| ss | 4 | nominal | 42 | 41 | 0 |
+| ss | 4 | sample 1 | 47 | 46 | 0 |
+| ss | 4 | sample 2 | 42 | 41 | 0 |
+| ss | 12 | nominal | 15 | 14 | 0 |
+| ss | 12 | sample 1 | 17 | 16 | 0 |
+| ss | 12 | sample 2 | 15 | 14 | 0 |
+| ff | 4 | nominal | 41 | 40 | 0 |
+| ff | 4 | sample 1 | 44 | 43 | 0 |
+| ff | 4 | sample 2 | 40 | 39 | 0 |
+| ff | 12 | nominal | 14 | 14 | -1 |
+| ff | 12 | sample 1 | 16 | 15 | 0 |
+| ff | 12 | sample 2 | 14 | 14 | -1 |
+
+Every lock is within 1 LSB of one above its lowest tripping code. Two runs lock 1 LSB low, both at ff
+with a Q of 12 (the nominal run and sample 2): there the last trial, at the lowest tripping code less one,
+passes although that code's steady swing does not trip. The likely cause is the lag before the trial's
+last sample: at a Q of 12 the swing settles from the kick with a time constant near 6 us, and the drawn
+comparator takes 1.15 us at 3 mV of overdrive at ff, where the schematic took 0.88 us before its pair and
+mirrors grew.
+This was not run down with `make trials`, and the lock code row, within 1 LSB, is met.
+
+## Drawn sensing path
+
+`layout/bias_tree.tcl`, `layout/peak_detector.tcl` and `layout/comparator.tcl` draw their blocks with the
+kit's device generators. In the `.ci/run` of commit 5f21244 each of `signoff/bias_tree.toml`,
+`signoff/peak_detector.toml` and `signoff/comparator.toml` ended SIGNOFF PASS: zero DRC errors in the
+KLayout deck and in Magic's full rules, an LVS match, and its own row at tt, ss and ff on the extracted
+block. The planted layout fault `tests/faults/detector_bleeds_swapped.patch`, which swaps the HOLD and
+REF bleed drains, was caught by LVS.
+
+| Block | Area (um2) | Wiring (fF) | Devices drawn | Dummies | Own row | tt | ss | ff |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gm_array | 8064 | 1674 | 289 | 34 | Swing at full code, Q of 4, at least 265 mV | 334.3 | 338.1 | 326.4 |
+| bias_tree | 27209 | 1250 | 83 transistors, 22 resistor segments, 1 MIM | 6 | ITH within 0.245 to 0.255 uA | 0.2498 | 0.2467 | 0.2485 |
+| peak_detector | 16242 | 880 | 25 transistors, 40 resistor segments, 4 MIMs | 6 | Gain at 190 to 220 mV, at least 0.231 | 0.343 | 0.382 | 0.313 |
+| comparator | 5300 | 528 | 50 transistors, 12 resistor segments, 2 MIMs | 4 | Delay at 3 mV of overdrive, at most 1.5 us | 1.12 | 1.28 | 1.15 |
+
+In `signoff/phetank.toml`, `signoff/crossings.toml` and `tb/design.toml` these three blocks and the array
+are simulated extracted in every bench, with the squarer still its schematic. The core keeps its
+estimated wire loads, because each stands for a route between blocks (pads to the array and the taps of
+detector and squarer, DET and REF to the comparator, NBIAS_ARRAY to the array, COMP_RAW to its buffer,
+CODE to the array), which none of the block layouts holds. The routes come with the core's assembly.
+
+Note that each resistor segment adds its contact heads. RTH is drawn in ten segments, which read about
+3% high against one straight resistor, so its drawn length of 270 um gives about 279 kOhm. The detector's
+divider halves are equal and its filter carries no DC current, so their segments move nothing that
+matters. ITH reads 1.3% low at ss, because the threshold master's 2/20 units need about 1.29 V of VSG
+at -40 C and leave MNMC1 about 25 mV, which the tree's own row still holds within 2%.
+
+## CPU and CI time
+
+The `.ci/run` of commit 5f21244 on a clean clone ran every configuration of `signoff/` side by side on 8
+cores: `signoff/phetank.toml` on 6, `signoff/crossings.toml` on 2 and each drawn block on 1. Other design
+runs shared the machine for part of that time.
+
+| Figure | Value | Budget |
+| --- | --- | --- |
+| One whole run at tt, Q of 12: calibration, steady runs at codes 14 and 13, model block runs, `.noise` | 927.6 + 234.3 + 187.3 + 5.6 = 1354.8 s of CPU | 480 s |
+| Slowest calibration run of the 19 | 1009.9 s (ff, Q of 12, sample 1) | |
+| Spec stage of `signoff/phetank.toml`, command benches | 24088 s of CPU | 3 hours |
+| `signoff/crossings.toml`, four sampled whole runs | 3517 s of CPU | |
+| Each drawn block's configuration | about 1 minute of wall time | |
+| `make check`, all configurations | 99 minutes of wall time | 30 minutes |
+
+The extracted array now has 289 devices in place of 399, and the decks name KLU, which took 22% off a
+steady run at code 14 (`failures/whole_on_sparse.md`). A maximum time step of 20 ns would save a further
+21%, but it moved that run's frequency by 0.08%, a tenth of the frequency row's margin, so it was not
+taken. The budget is still missed by a factor of 2.8, and part of that is the machine: the design of
+commit 0570365, unchanged, had spent 906 s of CPU in its calibration run here when that run was stopped,
+where its own CI run had taken 384.4 s. The row stands in `signoff/pending`.
+
+## Runs before the sensing path was matched
+
+The tables below were made on the design before the sensing path was matched and drawn, on the commits they name, with the sensing path as schematics.
+
+### What changed since the first cut
 
 | Block | Change | Reason |
 | --- | --- | --- |
@@ -16,7 +201,7 @@ tree that was committed as e23d126, except where a table says otherwise.
 | cal_fsm | Unused state encodings return to the start, and the kick is 2 clocks with a 28-clock trial | Findings R12 and R10 (reviewed as R15) |
 | gm_array | Drawn in Magic as a common-centroid unit array with a ring of dummies, and simulated extracted | Drawn array |
 
-## Array headroom
+### Array headroom
 
 `signoff sim tb/design.toml headroom --corner tt,ss,ff`, extracted array, cascoded tree:
 
@@ -30,7 +215,7 @@ The stack still closes at ss, with 20 mV above the 0.15 V that a tail needs. The
 more than 1.75 uA, because the NBIAS_ARRAY reference is a stack of two tail units at half the unit current
 to keep the tree within its 2 uA.
 
-## Bias tree
+### Bias tree
 
 `signoff sim tb/design.toml tree --corner tt,ss,ff` (`tb/bias_tree.sp`, each output loaded as in its
 block):
@@ -44,7 +229,7 @@ block):
 | ICMP change for a 0.3 V step at its pin (%) | 0.081 | 0.082 | 0.173 |
 | EN to the tail at 90% (us) | 2.79 | 4.04 | 0.76 |
 
-## Comparator
+### Comparator
 
 `signoff sim tb/design.toml comparator_deck --corner tt,ss,ff` (`tb/comparator.sp`, INM at 0.6 V):
 
@@ -59,7 +244,7 @@ block):
 The block was designed for 0.5 us. A variant with smaller mirrors reached 0.45 us but doubled the
 comparator's offset, so the slower one was kept and the calibration's kick was shortened instead.
 
-## Trial margins
+### Trial margins
 
 `make trials CORNER=... Q=...` runs the whole circuit with the comparator's inputs saved, then holds each
 trial's code in a run of its own. It prints each trial's margin (DET less the threshold node ITH) at its
@@ -81,7 +266,7 @@ Near the trip the trial's margin is within 0.9 mV of the steady one. With the fi
 the new detector and comparator, the same run at tt with a Q of 12 read -0.9 mV at code 13's last sample
 against -3.0 mV steady, and COMP was still high when it was sampled, so that trial passed wrongly.
 
-## Offset
+### Offset
 
 `make offset` drives the detector and comparator with a tank-shaped waveform whose swing falls at 2 mV/us
 through the trip, over 30 fixed-seed mismatch samples at tt (schematic detector and comparator of commit
@@ -90,7 +275,7 @@ comparator input through the detector's gain (0.231), has a sigma of 1.44 mV, so
 against the 5 mV budget. The deck's drive is a stand-in for the array's waveform, so the mean of the trip
 is not read as an offset.
 
-## Crossings
+### Crossings
 
 `make crossings` runs each block's shortest bench once, nominal, at the two crossings that the
 specification's ranges allow, with a configuration of its own (`tb/design.toml`) and a folder a run. The
@@ -119,7 +304,7 @@ Every block works at both crossings and every row that these benches feed is met
 added to `signoff/phetank.toml`. The whole run at the ss crossing with a Q of 12 took 359 s of CPU, and
 its two steady runs 43 and 42 s.
 
-## Drawn array
+### Drawn array
 
 `layout/gm_array.tcl` draws gm_array with the kit's device generators, one device a finger. The NMOS
 pair units (6/0.15 lvt) of each segment, the tail units (2/2) and the PMOS pair's fingers (18/0.15, 21 a
@@ -133,7 +318,7 @@ COILN carry 391 and 405 fF of the array's own wiring, with 52 fF between them (e
 array). The core's estimated wire loads stand for the routes from the pads to the array and to the taps
 of the detector and squarer, which the array's layout does not hold, so all of them stay.
 
-## CPU and CI time
+### CPU and CI time
 
 In the same CI run, one `whole` run at tt with a Q of 12 on the extracted array took 352.2 s of CPU for
 the calibration and 44.1 and 45.1 s for the steady runs at codes 14 and 13, 441.4 s in all against the

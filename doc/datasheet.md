@@ -3,10 +3,11 @@
 phetank is a self-calibrating LC oscillator macro on SKY130 for inductive proximity and eddy-current
 sensors. It drives an off-chip coil near 1.0 MHz through a complementary cross-coupled negative-gm array
 of six binary segments (1 to 32 units of 1.75 uA). At every enable it searches the array for the smallest
-code whose differential peak swing stays above the comparator's trip (218 mV at the typical corner, model),
-then adds one LSB and holds that code. The supply current therefore follows the coil's loss: 38.9 uA
-with a coil Q of 12 and 92.6 uA with a Q of 4 at the typical corner (transistors with the extracted
-array, CI run of 51390ca). A squared copy of the oscillation leaves on CLKOUT.
+code whose differential peak swing stays above the comparator's trip (214.7 mV at the typical corner,
+model), then adds one LSB and holds that code. The supply current therefore follows the coil's loss:
+39.1 uA with a coil Q of 12 and 92.7 uA with a Q of 4 at the typical corner (transistors with the
+extracted array and sensing path, `.ci/run` of commit 5f21244). A squared copy of the oscillation leaves
+on CLKOUT.
 
 ## Using the macro
 
@@ -17,7 +18,7 @@ array, CI run of 51390ca). A squared copy of the oscillation leaves on CLKOUT.
    periods after EN. CODE then holds the code in use.
 4. Read SATURATED with LOCKED. It is high only when not even full code kept the swing above the trip,
    which means a coil lossier than the macro can hold (below a Q of 2.4 to 2.7 by corner, from the
-   model's records of 51390ca).
+   model's records of 51390ca, before the sensing path was matched).
 5. Drop EN to stop the oscillator, and raise it again to repeat the calibration, for example after the
    coil's loss has changed. EN may fall at any time and the outputs return at once to CODE = 63,
    LOCKED and SATURATED low.
@@ -63,49 +64,70 @@ Note that six trials cannot try code 0, so a coil whose lowest tripping code is 
 | IREF | 2 uA |
 | CLK | 1 MHz, 5 ns edges |
 
-The model extends the coil range (model, `make records` on commit 51390ca). At every corner the lock
+The model extends the coil range (model, `make records` on commit 51390ca, before the sensing path was
+matched and the trip moved). At every corner the lock
 holds the swing between 150 and 320 mV from a Q of 2.7 to 24. Above a Q of 24 at the slow corner one LSB
 is large enough for the locked swing to pass 320 mV, up to 337 mV at a Q of 28.6 (`doc/model.md`).
 
 ## Specification
 
 These figures come from the `signoff run signoff/phetank.toml` that `.ci/run` made on a clean clone of
-commit 51390ca (its `spec/values.csv`), which the run on commit 02bc7c4 repeated exactly. Both ended
-SIGNOFF PASS. The source column says what made each
-figure: transistors are the whole circuit in ngspice with gm_array as its extracted layout (capacitance
-only) and the other four blocks as schematics with estimated wire loads, the model is `model/` fitted to
-block runs at the same corner, and the FSM rows come from its RTL and its routed layout.
+commit 5f21244 (its `spec/values.csv`). Every row was met. The run ended SIGNOFF FAIL because one planted
+fault was no longer caught, which `signoff/pending` lists. The source column says what made each figure:
+transistors are the whole circuit in ngspice with gm_array, bias_tree, peak_detector and comparator as
+their extracted layouts (capacitance only) and the clock squarer as its schematic with estimated wire
+loads, the model is `model/` fitted to block runs at the same corner, and the FSM rows come from its RTL
+and its routed layout.
 
 | Row | Limit | Result | Worst case | Source |
 | --- | --- | --- | --- | --- |
 | Enable to lock | at most 300 us | 234.4 us | every corner and coil | transistors |
-| Locked swing, 2 mismatch samples | 150 to 320 mV | 202.4 to 311.5 mV | ss, Q of 12, sample 1 | transistors |
-| Lock code against a code sweep | within 1 LSB | 0 LSB | every corner and coil | transistors |
-| Frequency against coil and pads | within 1 % | -0.06 to -0.22 % | ff, Q of 4 | transistors |
-| CLKOUT duty cycle, 2 mismatch samples | 40 to 60 % | 48.6 to 52.6 % | ss, Q of 12, sample 2 | transistors |
-| Supply current, tt, Q of 12 | at most 80 uA | 38.9 uA | | transistors |
-| Model's lock code against the transistors' | within 1 LSB | 0 LSB | every corner and coil | model and transistors |
+| Locked swing, 2 mismatch samples | 150 to 320 mV | 190.1 to 267.9 mV | ff, Q of 4, sample 2 | transistors |
+| Lock code against a code sweep | within 1 LSB | -1 to 0 LSB | ff, Q of 12 | transistors |
+| Frequency against coil and pads | within 1 % | -0.08 to -0.25 % | ff, Q of 4 | transistors |
+| CLKOUT duty cycle, 2 mismatch samples | 40 to 60 % | 49.8 to 54.0 % | ss, Q of 4, sample 1 | transistors |
+| Supply current, tt, Q of 12 | at most 80 uA | 39.1 uA | | transistors |
+| Model's lock code against the transistors' | within 1 LSB | 0 to 1 LSB | ff, Q of 12 | model and transistors |
 | Locks and regulates, tt and every corner | 1 | 1 | | transistors |
-| Enable to first trip | at most 30 us | 5.0 to 7.8 us | tt, Q of 4 | transistors |
-| Enable to a settled CLKOUT | at most 30 us | 1.3 to 5.5 us | ss, Q of 4 | transistors |
-| Squarer bias loop phase margin | at least 45 deg | 68.2 to 92.1 deg | ff | schematic |
+| Enable to first trip | at most 30 us | 4.9 to 11.6 us | tt, Q of 4 | transistors |
+| Enable to a settled CLKOUT | at most 30 us | 2.3 to 6.5 us | ss, Q of 4 | transistors |
+| Squarer bias loop phase margin | at least 45 deg | 68.3 to 92.1 deg | ff | schematic |
 | FSM testbench failures | 0 | 0 of 66 cases | | RTL in Icarus |
 | FSM unknown outputs after reset | 0 | 0 | | RTL in Icarus |
 | FSM route violations | 0 | 0 | | routed layout |
 | FSM setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 797.56 and 0.10 ns | hold at the fast corner | routed layout |
-| Disabled current, IREF not counted | at most 1 uA | 0.013 to 0.331 uA | ff | transistors |
-| Model's locked swing, Q of 4 | 150 to 320 mV | 193.6 to 253.0 mV | ff low, ss high | model |
-| Phase noise at 10 kHz, Q of 12 (stretch) | at most -120 dBc/Hz | -130.7 to -127.6 dBc/Hz | ff | model estimate from `.noise` |
-| Supply current, Q of 4, ss at 85 C (stretch) | at most 120 uA | 103.8 uA | | transistors |
-| Array area (stretch) | reported | 10831 um2 | | extracted layout |
+| Disabled current, IREF not counted | at most 1 uA | 0.021 to 0.344 uA | ff | transistors |
+| Model's locked swing, Q of 4 | 150 to 320 mV | 202.0 to 237.7 mV | ff low, ss high | model |
+| Trip's sigma at the comparator input, 10 samples at tt | at most 1.667 mV | 1.378 mV | | transistors, sensing path alone |
+| Phase noise at 10 kHz, Q of 12 (stretch) | at most -120 dBc/Hz | -130.3 to -128.4 dBc/Hz | ff | model estimate from `.noise` |
+| Supply current, Q of 4, ss at 85 C (stretch) | at most 120 uA | 101.8 uA | | transistors |
+| Array area (stretch) | reported | 8064 um2 | | extracted layout |
 
-The rows of the disabled current and of the model's locked swing are this project's own. Stretch rows
-are printed and gate nothing.
+The rows of the disabled current, of the model's locked swing and of the trip's sigma are this project's
+own. Stretch rows are printed and gate nothing.
+
+## Locked swing over mismatch
+
+The trip's spread over mismatch sets how far the locked swing can move from its nominal value. The model
+locks with each code's trip moved by 3 sigma either way, where sigma is that of the detector, comparator
+and bias tree trip over 30 fixed-seed samples at the same corner (`make offset`, then `make window`, on
+the extracted sensing path, `doc/corners.md`). These are model figures.
+
+| Corner | Sigma at the comparator input | Locked swing, Q of 4 | Locked swing, Q of 12 |
+| --- | --- | --- | --- |
+| tt, 1.8 V, 27 C | 1.65 mV | 214.0 to 237.9 mV | 229.9 to 275.5 mV |
+| ss, 1.62 V, -40 C | 1.93 mV | 222.8 to 252.3 mV | 235.9 to 277.7 mV |
+| ff, 1.98 V, 85 C | 1.46 mV | 182.0 to 221.0 mV | 210.3 to 237.3 mV |
+| ss, 1.62 V, -40 C, passives low | 1.42 mV | 170.7 to 202.9 mV | 194.1 to 216.6 mV |
+| ff, 1.62 V, 85 C, passives high | 2.03 mV | 258.0 to 290.2 mV | 273.1 to 318.8 mV |
+
+Over every corner and crossing the 3 sigma window of the locked swing is 170.7 to 318.8 mV, inside the
+specification's 150 to 320 mV. It is tightest at the fast hot crossing with a Q of 12.
 
 ## Swing against code and coil Q
 
-The plots are drawn by `doc/plots.py` (`make plots`) from the CI run of commit 51390ca, and the layout
-picture by `doc/layout_png.py` from the GDS that `make layout` draws.
+The plots are drawn by `doc/plots.py` (`make plots`) from the `.ci/run` of commit 5f21244, and the layout
+pictures by `doc/layout_png.py` from the GDS that `make layout` draws.
 
 ![Swing against code](swing_against_code.png)
 
@@ -125,27 +147,48 @@ estimate (`doc/model.md`).
 ## Area and current by block
 
 The currents come from the design run `signoff sim tb/design.toml currents --corner tt --at coil_q=12`
-on commit 4e1313c, which holds the lock code 15 on the coil of Q 12 and meters each block's VDD
-(transistors, extracted array). The FSM is not in that run, because it runs in Icarus, so its current is
-the stock flow's power report at the slow corner of the same CI run.
+on commit 5f21244, which holds the lock code 15 on the coil of Q 12 and meters each block's VDD
+(transistors, extracted array and sensing path, schematic squarer). The FSM is not in that run, because it
+runs in Icarus, so its current is the stock flow's power report at the slow corner.
 
 | Block | Area | Budget | Current at tt, Q of 12, code 15 |
 | --- | --- | --- | --- |
-| gm_array | 10831 um2, drawn | 30 uA at code 17 | 30.04 uA |
-| bias_tree | not drawn | 2 uA | 2.02 uA |
-| peak_detector | not drawn | 0.5 uA | 1.02 uA |
-| comparator | not drawn | 2 uA | 2.02 uA |
-| clock_squarer | not drawn | 3 uA | 1.84 uA |
+| gm_array | 8064 um2, drawn | 30 uA at code 17 | 29.98 uA |
+| bias_tree | 27209 um2, drawn | 2 uA | 2.27 uA |
+| peak_detector | 16242 um2, drawn | 0.5 uA | 1.02 uA |
+| comparator | 5300 um2, drawn | 2 uA | 2.00 uA |
+| clock_squarer | not drawn | 3 uA | 1.85 uA |
 | Code and COMP buffers | kit cells | | 0.00004 uA |
 | IREF and the bench's 100 MOhm shunt | | 2 uA | 2.02 uA |
-| Total from VDD | | about 40 uA | 38.95 uA |
+| Total from VDD | | about 40 uA | 39.14 uA |
 | cal_fsm (not in the total) | 2188 um2 of cells, 80 x 80 um die | 0.5 uA | 3.68 uW, 2.3 uA, flow estimate at the slow corner (1.60 V, 100 C) |
 
 The detector draws twice its budget, because its REF branch carries 0.75 uA so that the 0.25 uA threshold
-current into REF leaves REF's follower at DET's current. The FSM's estimate is four to five times its budget, and 40 % of it is
+current into REF leaves REF's follower at DET's current. The tree draws 0.25 uA over its budget for the
+threshold master, which keeps the matched gates off the array's bias line. The FSM's estimate is four to five times its budget, and 40 % of it is
 leakage at 100 C.
+
+## Drawn blocks
+
+Each drawn block is a short Magic script in `layout/` that places the kit's generated devices, with the
+matching that sets its figure, and each has a sign-off configuration of its own with one row on the block
+alone. The figures come from the layouts that `make layout` draws on commit 5f21244, in the `.ci/run`
+named above. Each configuration ended SIGNOFF PASS there.
+
+| Block | Area (um2) | Devices drawn, dummies | Matching | Own row, extracted |
+| --- | --- | --- | --- | --- |
+| gm_array | 8064 | 289, 34 | Common-centroid unit rows, a dummy at each row end | Swing at full code, Q of 4: 334.3, 338.1 and 326.4 mV at tt, ss and ff, at least 265 mV |
+| bias_tree | 27209 | 106 with 22 resistor segments and the MIM, 6 | Mirror units interdigitated in common centroid, cascodes above their mirrors | ITH: 0.2498, 0.2467 and 0.2485 uA, within 0.245 to 0.255 uA |
+| peak_detector | 16242 | 69 with 40 resistor segments and 4 MIMs, 6 | Followers in one row, bleed units in common centroid, divider resistors side by side | Gain at 190 to 220 mV: 0.343, 0.382 and 0.313, at least 0.231 |
+| comparator | 5300 | 64 with 12 resistor segments and 2 MIMs, 4 | Input pair common-centroid by finger, mirror pairs side by side, RTH with end dummies | Delay at 3 mV of overdrive: 1.12, 1.28 and 1.15 us, at most 1.5 us |
 
 ![Drawn array](gm_array_layout.png)
 
-The array is drawn as common-centroid unit rows with dummy rings (`layout/gm_array.tcl`), 10831 um2 with
-144 dummy devices. The other blocks are not drawn yet.
+![Drawn bias tree](bias_tree_layout.png)
+
+![Drawn peak detector](peak_detector_layout.png)
+
+![Drawn comparator](comparator_layout.png)
+
+The pictures are drawn by `doc/layout_png.py` from the GDS of each block. The clock squarer and the
+core's assembly are not drawn yet.

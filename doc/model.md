@@ -42,6 +42,10 @@ Every run uses `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the array is its ext
 | `detector_code_16`, `detector_code_40` | Bias tree, detector and comparator wired as in the core, fed with one period of the array run's own COILP and COILN at each of eight swings (130 to 370 mV), 15 us each | Detector margin and COMP at the end of each level | 12 s, 10 s |
 | `noise_code_N` (whole bench, Q of 12) | Core at the model's lock code on the coil, `.noise` at its balanced operating point on the Sparse solver, with a res_high_po beside it | F, and the resistor's noise against 4kTR | 5 s |
 
+Where a corner's array is stronger than the ramp's aim, the array run starts above the lowest levels, and
+the detector run replays only the levels that some period of the array run reaches within 5%. At tt, ss
+and ff every level is reached. At the fast hot crossing with the passives high, code 40 keeps seven.
+
 The detector is never fed a symmetric sine. It sees the array's own waveform, with the lower node near
 one PMOS VSG under VDD and the 2 MHz common-mode ripple, replayed as a Fourier series of 12 harmonics.
 COMP must agree with the sign of the margin at every level beyond 1 mV, or the run fails. No result is
@@ -88,6 +92,9 @@ and -3.0 mV at ff (Q of 4). `build/records/search_margins.csv` holds every code.
 
 - The fit covers swings of 140 to 580 mV. Below it a code is taken not to oscillate, and above it the
   swing is reported as above the fit. Both only matter far from the trip.
+- The nominal figures take the trip without mismatch. `make window` moves every code's trip by the
+  3 sigma of the trip's spread at its corner (`doc/corners.md`) and locks again, which gives the locked
+  swing's window over mismatch.
 - The comparator's own offset is taken as zero. The detector runs show COMP switching within 1 mV of a
   zero margin at every corner (CI run of 51390ca).
 - F is taken at the balanced operating point, where the array's small-signal conductance is about twice
@@ -104,3 +111,4 @@ and -3.0 mV at ff (Q of 4). `build/records/search_margins.csv` holds every code.
 | `make model CORNER=ss` | The `model` bench at one corner, into `build/model/ss` |
 | `make records` | The bench at tt, ss and ff side by side, then `build/records/lock_against_q.csv` and `search_margins.csv` |
 | `make tank-table` | The bench at tt, then `tb/tank_table.svh` for the FSM testbench |
+| `make window` | The bench at every corner and crossing, then `build/window/window.csv`, the locked swing at the trip's mean and 3 sigma (run `make offset` first) |

@@ -2,7 +2,7 @@
 
 The offset deck converted each sample's trip to the comparator input with a gain of 0.231, read between
 22 and 27 us, right after its drive had started to fall. The settled slope of DET less REF is 0.25 to
-0.34 at 190 to 220 mV (`tb/detector_gain.sp`, extracted detector), and 0.28 just above the trip on the
+0.34 at 190 to 220 mV (`tb/detector_gain.sp` on the extracted detector with its first 4/20 followers), and 0.28 just above the trip on the
 same ramp at tt (`signoff sim tb/design.toml offset --corner tt --samples 0`, schematic).
 
 Cause: for the first few microseconds of the ramp DET had not yet begun to track the falling peak at the
