@@ -160,7 +160,7 @@ flow:
 RUN ?= build/signoff/phetank
 plots:
 	$(PYTHON) doc/plots.py $(RUN) --name "$(RUN_NAME)"
-	$${PYTHON_EXE:-python3} doc/layout_png.py build/gds/gm_array.gds doc/gm_array_layout.png
+	for block in $(DRAWN); do $${PYTHON_EXE:-python3} doc/layout_png.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 signoff: all
 	signoff run $(CONFIG)

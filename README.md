@@ -65,7 +65,7 @@ SATURATED taken from the lock code (caught by fsm_bench) are caught. The short R
 model's trip by about 95 mV but no longer takes the model's swing at a Q of 4 over 320 mV (313.8 to 318.9
 mV), so it is a listed miss.
 
-Three items stand in `signoff/pending`: the trip's 3 sigma at the comparator input (5.78 mV at ss and
+Four items stand in `signoff/pending`: that listed fault, the trip's 3 sigma at the comparator input (5.78 mV at ss and
 6.10 mV at the fast hot crossing against 5 mV, met at tt, ff and the slow crossing), the crossing runs of
 `make crossing-samples` that were not run, and the CPU budget of a whole run (1354.8 s against 480 s).
 `make check` took 99 minutes of wall time on 8 cores. `doc/datasheet.md` is the user guide with these

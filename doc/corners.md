@@ -75,30 +75,36 @@ trip 3 sigma low locks at 170.7 mV. At the fast hot crossing the array runs of t
 
 `make crossing-samples` runs `whole` at both crossings of `tb/design.toml` with both coils and five
 fixed-seed samples each, 20 runs. Only 3 of them ran before the target was stopped to leave the machine
-to CI (commit 940d31c, extracted array and sensing path), and the five samples of the fast hot crossing
-with a Q of 4 were run alone afterwards (`signoff sim tb/design.toml whole --corner ff_hot_passives_high
---at coil_q=4 --samples 5`, commit 5f21244), so the target's table is not complete and stands in
-`signoff/pending`. `signoff/crossings.toml` holds the two tightest cases in every CI run with two
-samples each, from the same draw (its samples 1 and 2 at the slow cold crossing repeat those of the make
-target to the last digit). The figures below come from both, on the `.ci/run` of commit 5f21244 named
-under CPU below.
+to CI (commit 940d31c, extracted array and sensing path). The other three cases were then run one at a
+time with the same draw (`signoff sim tb/design.toml whole --corner ... --at coil_q=... --samples 5`,
+commit 5f21244), so 18 of the 20 runs were made, and samples 4 and 5 at the slow cold crossing with a Q
+of 4 stand in `signoff/pending`. `signoff/crossings.toml` holds the two tightest cases in every CI run
+with two samples each, from the same draw: its samples repeat those of the design runs to the last digit.
 
 | Crossing, coil | Sample | Lock code | Locked swing (mV) | Source |
 | --- | --- | --- | --- | --- |
-| ss, -40 C, 1.62 V, passives low, Q of 4 | 1 | 39 | 190.9 to 191.0 | CI row amplitude_slow_cold |
-| ss, -40 C, 1.62 V, passives low, Q of 4 | 2 | 35 | 185.6 to 185.7 | CI row amplitude_slow_cold |
-| ss, -40 C, 1.62 V, passives low, Q of 4 | 3 | 35 | 182.8 to 182.9 | `make crossing-samples` |
-| ff, 85 C, 1.62 V, passives high, Q of 4 | 1 | 55 | 274.3 to 274.4 | `signoff sim`, five samples |
-| ff, 85 C, 1.62 V, passives high, Q of 4 | 2 | 51 | 270.7 to 270.8 | `signoff sim`, five samples |
-| ff, 85 C, 1.62 V, passives high, Q of 4 | 3 | 52 | 272.6 to 272.7 | `signoff sim`, five samples |
-| ff, 85 C, 1.62 V, passives high, Q of 4 | 4 | 51 | 275.1 to 275.3 | `signoff sim`, five samples |
-| ff, 85 C, 1.62 V, passives high, Q of 4 | 5 | 57 | 268.8 to 268.9 | `signoff sim`, five samples |
-| ff, 85 C, 1.62 V, passives high, Q of 12 | 1 | 19 | 289.4 to 291.7 | CI row amplitude_fast_hot |
-| ff, 85 C, 1.62 V, passives high, Q of 12 | 2 | 17 | 269.2 to 272.7 | CI row amplitude_fast_hot |
+| ss, -40 C, 1.62 V, passives low, Q of 4 | 1 | 39 | 190.9 to 191.0 | make crossing-samples; samples 1 and 2 also in CI |
+| ss, -40 C, 1.62 V, passives low, Q of 4 | 2 | 35 | 185.6 to 185.7 | make crossing-samples; samples 1 and 2 also in CI |
+| ss, -40 C, 1.62 V, passives low, Q of 4 | 3 | 35 | 182.8 to 182.9 | make crossing-samples; samples 1 and 2 also in CI |
+| ss, -40 C, 1.62 V, passives low, Q of 12 | 1 | 14 | 210.1 to 211.7 | signoff sim, five samples |
+| ss, -40 C, 1.62 V, passives low, Q of 12 | 2 | 13 | 208.6 to 210.6 | signoff sim, five samples |
+| ss, -40 C, 1.62 V, passives low, Q of 12 | 3 | 13 | 211.6 to 213.7 | signoff sim, five samples |
+| ss, -40 C, 1.62 V, passives low, Q of 12 | 4 | 12 | 193.6 to 196.3 | signoff sim, five samples |
+| ss, -40 C, 1.62 V, passives low, Q of 12 | 5 | 14 | 194.2 to 196.3 | signoff sim, five samples |
+| ff, 85 C, 1.62 V, passives high, Q of 4 | 1 | 55 | 274.3 to 274.4 | signoff sim, five samples |
+| ff, 85 C, 1.62 V, passives high, Q of 4 | 2 | 51 | 270.7 to 270.8 | signoff sim, five samples |
+| ff, 85 C, 1.62 V, passives high, Q of 4 | 3 | 52 | 272.6 to 272.7 | signoff sim, five samples |
+| ff, 85 C, 1.62 V, passives high, Q of 4 | 4 | 51 | 275.1 to 275.3 | signoff sim, five samples |
+| ff, 85 C, 1.62 V, passives high, Q of 4 | 5 | 57 | 268.8 to 268.9 | signoff sim, five samples |
+| ff, 85 C, 1.62 V, passives high, Q of 12 | 1 | 19 | 289.4 to 291.7 | signoff sim, five samples; samples 1 and 2 also in CI |
+| ff, 85 C, 1.62 V, passives high, Q of 12 | 2 | 17 | 269.2 to 272.7 | signoff sim, five samples; samples 1 and 2 also in CI |
+| ff, 85 C, 1.62 V, passives high, Q of 12 | 3 | 18 | 283.3 to 286.4 | signoff sim, five samples; samples 1 and 2 also in CI |
+| ff, 85 C, 1.62 V, passives high, Q of 12 | 4 | 17 | 277.2 to 280.6 | signoff sim, five samples; samples 1 and 2 also in CI |
+| ff, 85 C, 1.62 V, passives high, Q of 12 | 5 | 20 | 289.2 to 291.6 | signoff sim, five samples; samples 1 and 2 also in CI |
 
 Every locked swing lies within 150 to 320 mV. The highest, 291.7 mV, leaves 28.3 mV to the limit, and the
 lowest, 182.9 mV, 32.9 mV. The model's window above reaches 318.8 and 170.7 mV at the same two cases,
-because 3 sigma lies beyond what two or three samples show.
+because 3 sigma lies beyond what three to five samples show.
 
 ## Code sweep under mismatch
 
