@@ -141,6 +141,10 @@ last sample: at a Q of 12 the swing settles from the kick with a time constant n
 comparator takes 1.15 us at 3 mV of overdrive at ff, where the schematic took 0.88 us before its pair and
 mirrors grew.
 This was not run down with `make trials`, and the lock code row, within 1 LSB, is met.
+In that nominal run the swing was still falling when LOCKED rose: its half-cycle peaks read 212.8 to
+216.1 mV over the first ten after LOCKED and 209.3 mV over the last ten, with COMP high throughout, so
+the amplitude row's 216.1 mV there is the start of that settling and the settled swing is 209.3 mV. Both
+lie within 150 to 320 mV (whole.txt of that run, read with the peak finder of `tb/waveform.py`).
 
 ## Drawn sensing path
 
