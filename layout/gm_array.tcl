@@ -20,8 +20,8 @@ proc square {layer x y size} {
 # A generated unit is centred on its gate, with the source and drain strips
 # 0.145 um out from the gate edges. Box values come in 5 nm internal units.
 foreach {kind device width length pitch} {
-    npair   nfet_01v8_lvt 6    0.15 1.1
-    ppair   pfet_01v8     18   0.15 1.1
+    npair   nfet_01v8_lvt 12   0.15 1.1
+    ppair   pfet_01v8     25.2 0.15 1.1
     tail    nfet_01v8     2    2    2.9
     nswitch nfet_01v8     0.42 0.15 1.1
     pswitch pfet_01v8     0.84 0.15 1.1
@@ -36,6 +36,8 @@ foreach {kind device width length pitch} {
     set unit_bottom($kind) [expr {$bottom * 0.005}]
     set unit_top($kind) [expr {$top * 0.005}]
     set pmos($kind) [string match p* $kind]
+    set gate_w($kind) $width
+    set gate_l($kind) $length
 }
 puts "gm_array: unit cells generated"
 
@@ -94,8 +96,17 @@ proc tap {kind x0 x1 base} {
     return [list $net $centre]
 }
 
+# lay a dummy gate stripe with no diffusion under it
+# It gives the row's end unit the poly neighbour of an inner one, and is
+# no device, so it costs nothing in a run of the extracted netlist.
+proc dummy_poly {kind x unit_y} {
+    global gate_w gate_l
+    rect poly [expr {$x - $gate_l($kind) / 2.0}] [expr {$unit_y - $gate_w($kind) / 2.0 - 0.13}] \
+        [expr {$x + $gate_l($kind) / 2.0}] [expr {$unit_y + $gate_w($kind) / 2.0 + 0.13}]
+}
+
 # draw one row: tap strip, source and drain tracks, units, gate tracks
-# A slot is the drain, gate and source net of one unit.
+# A slot is the drain, gate and source net of one unit, or poly for a dummy stripe.
 proc row {kind x0 slots} {
     global cell unit_pitch strip unit_bottom unit_top pmos y tracks track_pitch
 
@@ -106,7 +117,9 @@ proc row {kind x0 slots} {
 
     # lay the source and drain tracks
     set used [list $tap_net]
-    foreach slot $slots {lappend used [lindex $slot 0] [lindex $slot 2]}
+    foreach slot $slots {
+        if {$slot ne "poly"} {lappend used [lindex $slot 0] [lindex $slot 2]}
+    }
     set level [expr {$base + 0.86}]
     foreach net [ordered $used] {
         set track_y($net) $level
@@ -118,6 +131,11 @@ proc row {kind x0 slots} {
     set unit_y [expr {max($level - $track_pitch + 0.45, $base + 0.71 - $unit_bottom($kind))}]
     set x [expr {$x0 + $pitch / 2.0}]
     foreach slot $slots {
+        if {$slot eq "poly"} {
+            dummy_poly $kind $x $unit_y
+            set x [expr {$x + $pitch}]
+            continue
+        }
         lassign $slot drain gate source
         box values 0 0 0 0
         getcell $cell($kind) child 0 0 parent [um $x] [um $unit_y]
@@ -136,7 +154,9 @@ proc row {kind x0 slots} {
 
     # lay the gate tracks and bring each gate up to its own
     set used {}
-    foreach slot $slots {lappend used [lindex $slot 1]}
+    foreach slot $slots {
+        if {$slot ne "poly"} {lappend used [lindex $slot 1]}
+    }
     set level [expr {$unit_y + $unit_top($kind) + 0.45}]
     foreach net [ordered $used] {
         set track_y($net) $level
@@ -145,6 +165,10 @@ proc row {kind x0 slots} {
     }
     set x [expr {$x0 + $pitch / 2.0}]
     foreach slot $slots {
+        if {$slot eq "poly"} {
+            set x [expr {$x + $pitch}]
+            continue
+        }
         set net [lindex $slot 1]
         stub $x [expr {$unit_y + $unit_top($kind) - 0.1}] [expr {$track_y($net) + 0.13}]
         via $x $track_y($net) 0
@@ -159,16 +183,17 @@ proc row {kind x0 slots} {
 }
 
 # fill a grid in common centroid with a dummy at each row end
-# Rows above and below a block get no dummies, because every dummy is a
-# simulated device in every run of the extracted netlist.
+# Rows above and below a block get no dummies, because every dummy device is
+# simulated in every run of the extracted netlist.
 # Slots are taken in point-symmetric pairs from the centre outwards, so an
 # owner of whole pairs is centred exactly. A grid with a centre slot gives it
 # to the one owner in first, and otherwise the first pair is split between
-# the two owners in first. Every later pair goes to the owner furthest
+# the two owners in first. Each pair of splits is split the same way next,
+# for owners of one unit a side. Every later pair goes to the owner furthest
 # behind its share. Stagger takes the left and right pairs of each distance
 # in turn, which spreads the tail's large segments, but would gather the
 # pair's A and B units into halves.
-proc centroid {rows cols first shares {stagger 0}} {
+proc centroid {rows cols first shares {stagger 0} {splits {}}} {
     set pairs {}
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $cols} {incr c} {
@@ -194,6 +219,12 @@ proc centroid {rows cols first shares {stagger 0}} {
         lassign [lindex $pairs 0] distance r c mirror_r mirror_c
         set grid($r,$c) [lindex $first 0]
         set grid($mirror_r,$mirror_c) [lindex $first 1]
+        set pairs [lrange $pairs 1 end]
+    }
+    foreach split $splits {
+        lassign [lindex $pairs 0] distance r c mirror_r mirror_c
+        set grid($r,$c) [lindex $split 0]
+        set grid($mirror_r,$mirror_c) [lindex $split 1]
         set pairs [lrange $pairs 1 end]
     }
 
@@ -281,6 +312,7 @@ set y [expr {$y + 1.0}]
 puts "gm_array: switch rows drawn"
 
 # draw the tail mirrors, 63 units with segment 0 in the centre
+# The tails set the segments' weights, so their row ends keep dummy devices.
 set mapping {dummy {VSS VSS VSS}}
 set shares {}
 for {set k 0} {$k < 6} {incr k} {
@@ -289,19 +321,21 @@ for {set k 0} {$k < 6} {incr k} {
 }
 block tail $x0 [centroid 9 7 T0 $shares 1] $mapping
 
-# draw the NMOS pair, 63 units a side
-set mapping {dummy {VSS VSS VSS}}
+# draw the NMOS pair, 32 fingers of 12 um a side
+# Segments 0 and 1 take one finger a side, segment k 2^(k-1).
+set mapping {dummy poly}
 set shares {}
 for {set k 0} {$k < 6} {incr k} {
     dict set mapping A$k [list COILP COILN TAIL$k]
     dict set mapping B$k [list COILN COILP TAIL$k]
-    if {$k > 0} {lappend shares A$k [expr {1 << ($k - 1)}] B$k [expr {1 << ($k - 1)}]}
+    if {$k > 1} {lappend shares A$k [expr {1 << ($k - 2)}] B$k [expr {1 << ($k - 2)}]}
 }
-block npair $x0 [centroid 6 21 {A0 B0} $shares] $mapping
+block npair $x0 [centroid 4 16 {A0 B0} $shares 0 {{A1 B1}}] $mapping
 
-# draw the PMOS pair, 21 fingers of 18 um a side
-set mapping {dummy {VDD VDD VDD} A {COILP COILN VDD} B {COILN COILP VDD}}
-block ppair $x0 [centroid 2 21 {A B} {A 10 B 10}] $mapping
+# draw the PMOS pair, 15 fingers of 25.2 um a side in one row
+# Wider fingers would put their middle over 15 um from both well taps (LU.3).
+set mapping {dummy poly A {COILP COILN VDD} B {COILN COILP VDD}}
+block ppair $x0 [centroid 1 30 {A B} {A 7 B 7}] $mapping
 
 # find the span and reach of every net's tracks
 foreach track $tracks {

@@ -21,7 +21,7 @@ C {devices/ipin.sym} -560 -120 0 0 {name=p11 lab=CODE5}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -560 0 0 {name=MPA
 W=378
 L=0.15
-nf=21
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -36,11 +36,12 @@ C {devices/lab_pin.sym} -380 -590 0 1 {name=lpaa lab=VDD}
 C {devices/lab_pin.sym} -420 -560 0 0 {name=lpab lab=COILN}
 C {devices/lab_pin.sym} -380 -530 0 1 {name=lpac lab=COILP}
 C {devices/lab_pin.sym} -380 -560 0 1 {name=lpad lab=VDD}
-T {21 fingers of 18/0.15. Minimum L holds VSG near 0.84 V at 55 uA, ss, -40 C.} -360 -540 0 0 0.2 0.2 {}
+T {15 fingers of 25.2/0.15, the fewest that keep every point of the diffusion within 15 um of a well tap.
+Minimum L holds VSG near 0.84 V at 55 uA, ss, -40 C.} -360 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -440 0 0 {name=MPB
 W=378
 L=0.15
-nf=21
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -58,7 +59,7 @@ C {devices/lab_pin.sym} -380 -440 0 1 {name=lpbd lab=VDD}
 T {Matches MPA.} -360 -420 0 0 0.2 0.2 {}
 T {Segment 0, 1 unit(s), 1.75 uA} 0 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -560 0 0 {name=MNA0
-W=6
+W=12
 L=0.15
 nf=1
 mult=1
@@ -75,9 +76,10 @@ C {devices/lab_pin.sym} 20 -590 0 1 {name=lna0a lab=COILP}
 C {devices/lab_pin.sym} -20 -560 0 0 {name=lna0b lab=COILN}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=lna0c lab=TAIL0}
 C {devices/lab_pin.sym} 20 -560 0 1 {name=lna0d lab=VSS}
-T {1 x 6/0.15 lvt. VGS stays near 0.53 V at ss, -40 C, full code.} 40 -540 0 0 0.2 0.2 {}
+T {1 x 12/0.15 lvt, one finger of the pair's 12 um pitch: twice the unit's share of W, which
+moves nothing in weak inversion. VGS stays near 0.53 V at ss, -40 C, full code.} 40 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -420 0 0 {name=MNB0
-W=6
+W=12
 L=0.15
 nf=1
 mult=1
@@ -193,7 +195,7 @@ T {Segment 1, 2 unit(s), 3.5 uA} 400 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -560 0 0 {name=MNA1
 W=12
 L=0.15
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -208,11 +210,12 @@ C {devices/lab_pin.sym} 420 -590 0 1 {name=lna1a lab=COILP}
 C {devices/lab_pin.sym} 380 -560 0 0 {name=lna1b lab=COILN}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=lna1c lab=TAIL1}
 C {devices/lab_pin.sym} 420 -560 0 1 {name=lna1d lab=VSS}
-T {2 x 6/0.15 lvt. VGS stays near 0.53 V at ss, -40 C, full code.} 440 -540 0 0 0.2 0.2 {}
+T {1 x 12/0.15 lvt, 6 um of W a unit in fingers of 12 um, so the extracted array holds half
+the devices. VGS stays near 0.53 V at ss, -40 C, full code.} 440 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -420 0 0 {name=MNB1
 W=12
 L=0.15
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -326,7 +329,7 @@ T {Segment 2, 4 unit(s), 7.0 uA} 800 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -560 0 0 {name=MNA2
 W=24
 L=0.15
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -341,11 +344,12 @@ C {devices/lab_pin.sym} 820 -590 0 1 {name=lna2a lab=COILP}
 C {devices/lab_pin.sym} 780 -560 0 0 {name=lna2b lab=COILN}
 C {devices/lab_pin.sym} 820 -530 0 1 {name=lna2c lab=TAIL2}
 C {devices/lab_pin.sym} 820 -560 0 1 {name=lna2d lab=VSS}
-T {4 x 6/0.15 lvt. VGS stays near 0.53 V at ss, -40 C, full code.} 840 -540 0 0 0.2 0.2 {}
+T {2 x 12/0.15 lvt, 6 um of W a unit in fingers of 12 um, so the extracted array holds half
+the devices. VGS stays near 0.53 V at ss, -40 C, full code.} 840 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -420 0 0 {name=MNB2
 W=24
 L=0.15
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -459,7 +463,7 @@ T {Segment 3, 8 unit(s), 14.0 uA} 1200 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -560 0 0 {name=MNA3
 W=48
 L=0.15
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -474,11 +478,12 @@ C {devices/lab_pin.sym} 1220 -590 0 1 {name=lna3a lab=COILP}
 C {devices/lab_pin.sym} 1180 -560 0 0 {name=lna3b lab=COILN}
 C {devices/lab_pin.sym} 1220 -530 0 1 {name=lna3c lab=TAIL3}
 C {devices/lab_pin.sym} 1220 -560 0 1 {name=lna3d lab=VSS}
-T {8 x 6/0.15 lvt. VGS stays near 0.53 V at ss, -40 C, full code.} 1240 -540 0 0 0.2 0.2 {}
+T {4 x 12/0.15 lvt, 6 um of W a unit in fingers of 12 um, so the extracted array holds half
+the devices. VGS stays near 0.53 V at ss, -40 C, full code.} 1240 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -420 0 0 {name=MNB3
 W=48
 L=0.15
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -592,7 +597,7 @@ T {Segment 4, 16 unit(s), 28.0 uA} 1600 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -560 0 0 {name=MNA4
 W=96
 L=0.15
-nf=16
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -607,11 +612,12 @@ C {devices/lab_pin.sym} 1620 -590 0 1 {name=lna4a lab=COILP}
 C {devices/lab_pin.sym} 1580 -560 0 0 {name=lna4b lab=COILN}
 C {devices/lab_pin.sym} 1620 -530 0 1 {name=lna4c lab=TAIL4}
 C {devices/lab_pin.sym} 1620 -560 0 1 {name=lna4d lab=VSS}
-T {16 x 6/0.15 lvt. VGS stays near 0.53 V at ss, -40 C, full code.} 1640 -540 0 0 0.2 0.2 {}
+T {8 x 12/0.15 lvt, 6 um of W a unit in fingers of 12 um, so the extracted array holds half
+the devices. VGS stays near 0.53 V at ss, -40 C, full code.} 1640 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -420 0 0 {name=MNB4
 W=96
 L=0.15
-nf=16
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -725,7 +731,7 @@ T {Segment 5, 32 unit(s), 56.0 uA} 2000 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -560 0 0 {name=MNA5
 W=192
 L=0.15
-nf=32
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -740,11 +746,12 @@ C {devices/lab_pin.sym} 2020 -590 0 1 {name=lna5a lab=COILP}
 C {devices/lab_pin.sym} 1980 -560 0 0 {name=lna5b lab=COILN}
 C {devices/lab_pin.sym} 2020 -530 0 1 {name=lna5c lab=TAIL5}
 C {devices/lab_pin.sym} 2020 -560 0 1 {name=lna5d lab=VSS}
-T {32 x 6/0.15 lvt. VGS stays near 0.53 V at ss, -40 C, full code.} 2040 -540 0 0 0.2 0.2 {}
+T {16 x 12/0.15 lvt, 6 um of W a unit in fingers of 12 um, so the extracted array holds half
+the devices. VGS stays near 0.53 V at ss, -40 C, full code.} 2040 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -420 0 0 {name=MNB5
 W=192
 L=0.15
-nf=32
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
