@@ -209,16 +209,19 @@ runs and 30-seed offset decks with and without the real bias tree. Its findings 
      - The crossings run with five samples and both coils, two rows of their own at the two tightest
        cases, and the model's locked swing at the trip's mean and 3 sigma at every corner and crossing
        (170.7 to 318.8 mV).
-     - ``make crossing-samples``, ``signoff/crossings.toml`` (rows amplitude_fast_hot and
-       amplitude_slow_cold, two samples each), ``make window``.
+     - ``make crossing-samples`` (all 20 runs within 179.3 to 293.7 mV, commit a0cf008),
+       ``signoff/crossings.toml`` (rows amplitude_fast_hot and amplitude_slow_cold, two samples each),
+       ``make window``.
    * - R18
      - ``tb/whole.py`` skipped the code sweep and the model under any seed, so lock_code and model_code
        saw only a nominal, perfectly binary array.
      - moderate
-     - ``tb/whole.py --sweep`` runs the sweep under a seed too. The whole bench of
-       ``signoff/phetank.toml`` uses it, so every CI run sweeps its two mismatch samples at each corner
-       and coil. The model stays nominal.
-     - The code error of the CI run's mismatch samples (``doc/corners.md``), and ``make sweeps``.
+     - ``tb/whole.py --sweep`` runs the sweep under a seed too, and ``make sweeps`` runs it on two
+       mismatch samples at each corner and coil. The CI run of commit 5f21244 swept its samples too;
+       since commit a0cf008 CI's samples leave it out, because no row judges a sampled run's code and
+       the CPU budget is missed. The model stays nominal.
+     - The code error of the CI run's mismatch samples on commit 5f21244 (``doc/corners.md``), and
+       ``make sweeps``.
    * - R19
      - A whole run at tt with a Q of 12 took 554.8 s of CPU against 480 s, 144 of the array's 399
        devices were rail-tied dummies, and the spec stage took 8540 s of CPU.
@@ -227,5 +230,8 @@ runs and 30-seed offset decks with and without the real bias tree. Its findings 
        bench's decks, and the configurations run side by side in ``make check``.
        In the ``.ci/run`` of commit 5f21244 one whole run at tt with a Q of 12 still took 1354.8 s of
        CPU and the spec stage 24088 s, on a machine at least 2.4 times slower than the one behind the
-       budget, so the row stands in ``signoff/pending``.
-     - The CPU report of the CI run in ``doc/corners.md``.
+       budget. The array was then drawn in wider pair fingers, with dummy poly at the pair rows'
+       ends (199 devices, commit a0cf008), which brought one whole run at tt with a Q of 12 to
+       1136.5 s of CPU in a design run with six runs side by side, and the sampled whole runs no longer
+       sweep the code. The row stands in ``signoff/pending``.
+     - The CPU report of the CI run and of the design run in ``doc/corners.md``.

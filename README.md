@@ -27,9 +27,16 @@ commit 5f21244, over the tt, ss and ff corners, coil Q of 4 and 12 and two misma
 every run gm_array, bias_tree, peak_detector and comparator are their extracted layouts (capacitance
 only), and the clock squarer is its schematic. signoff labels such rows "schematic" because one leaf has
 no layout, so this table says "extracted array and sensing path". Every row is met. The run ended
-SIGNOFF FAIL on one planted fault that was no longer caught, which `signoff/pending` now lists as a miss.
-With it listed, a run with these figures ends SIGNOFF OPEN, which is not a sign-off. That run was not made
+SIGNOFF FAIL on one planted fault that was no longer caught, which `signoff/pending` then listed as a
+miss. The landing CI of commit fbbc06a, with that miss listed, passed; its printed output was not kept
 here.
+
+Since then the array has been redrawn in wider fingers to cut the CPU of a whole run (commit a0cf008). A
+design run of `whole` on it at tt, ss and ff with both coils, without mismatch, locks at the same six
+codes, with swings within 1.9 mV and frequencies within 0.004 % of the table's run (`doc/corners.md`).
+Its mismatch samples are first run by CI. On the redrawn array the short REF bleed is caught again: a
+copy with its patch gives the model's swing at a Q of 4 as 320.8 mV at ff, over model_amplitude's 320 mV,
+so that fault is no longer listed.
 
 | Row | Result | Source | Status |
 | --- | --- | --- | --- |
@@ -52,7 +59,7 @@ here.
 | trip_spread (own row) | 1.378 mV sigma at the comparator input, 10 samples at tt | extracted sensing path | met |
 | phase_noise (stretch) | -130.3 to -128.4 dBc/Hz, worst at ff | model estimate from `.noise` | met |
 | current_lossy_coil (stretch) | 101.8 uA at ss, 85 C, Q of 4 | extracted array and sensing path | met |
-| array_area (stretch) | 8064 um2 | extracted layout | measured |
+| array_area (stretch) | 8064 um2 (8308 um2 since commit a0cf008) | extracted layout | measured |
 
 In the same CI run `signoff/gm_array.toml`, `signoff/bias_tree.toml`, `signoff/peak_detector.toml` and
 `signoff/comparator.toml` end SIGNOFF PASS, each with zero DRC errors, an LVS match and its own row met at
@@ -61,13 +68,14 @@ at the two tightest crossings (272.7 to 291.7 mV fast and hot with the passives 
 to 191.0 mV slow and cold with the passives low at a Q of 4, two samples each). Of the planted faults, an
 ITH pull-down (caught by disabled_current), ITH drawn with small units (caught by trip_spread), swapped
 gate straps in the array's layout and swapped bleed drains in the detector's layout (caught by LVS) and
-SATURATED taken from the lock code (caught by fsm_bench) are caught. The short REF bleed still raises the
-model's trip by about 95 mV but no longer takes the model's swing at a Q of 4 over 320 mV (313.8 to 318.9
-mV), so it is a listed miss.
+SATURATED taken from the lock code (caught by fsm_bench) are caught. The short REF bleed still raised the
+model's trip by about 95 mV but no longer took the model's swing at a Q of 4 over 320 mV there (313.8 to
+318.9 mV), so it was a listed miss.
 
-Four items stand in `signoff/pending`: that listed fault, the trip's 3 sigma at the comparator input (5.78 mV at ss and
-6.10 mV at the fast hot crossing against 5 mV, met at tt, ff and the slow crossing), the crossing runs of
-`make crossing-samples` that were not run, and the CPU budget of a whole run (1354.8 s against 480 s).
+Two items stand in `signoff/pending`: the trip's 3 sigma at the comparator input (5.78 mV at ss and
+6.10 mV at the fast hot crossing against 5 mV, met at tt, ff and the slow crossing), and the CPU budget of
+a whole run (1136.5 s against 480 s in a design run on the redrawn array, 1354.8 s in the CI run above).
+All 20 runs of `make crossing-samples` on commit a0cf008 lock within 179.3 to 293.7 mV.
 `make check` took 99 minutes of wall time on 8 cores. `doc/datasheet.md` is the user guide with these
 figures, `doc/model.md` the model, `doc/logic.md` the FSM's testbench and flow, and `doc/corners.md` the
 offset, crossing, sweep and CPU runs.

@@ -16,6 +16,38 @@ is always its schematic.
 | tb/whole.py | KLU named in every deck but the `.noise` one | This ngspice took Sparse when no solver was named (`failures/whole_on_sparse.md`) |
 | tb/offset.sp | The real bias tree in place of ideal IDET, ICMP and ITH, a drive from 300 to 100 mV, and the gain read just before the trip | `failures/offset_ideal_tree.md`, `failures/offset_ramp_floor.md`, `failures/offset_gain_at_ramp_start.md` |
 
+## Array in wider fingers
+
+Commit a0cf008 redraws the array to cut the CPU of every whole run. The NMOS pair is drawn in fingers
+of 12 um, 32 a side where there were 63 units of 6 um, and the PMOS pair in 15 fingers of 25.2 um a side
+in one row where there were 21 of 18 um in two. The tails keep their 63 units of 2/2, because they set
+the segments' weights, and their dummy devices. The pair rows end in a dummy poly stripe, which is no
+device. The extracted array holds 199 devices in place of 289. Segment 0's pair is one 12 um finger, twice
+its share of W, which moves nothing at its weak-inversion current.
+
+| Figure | tt, Q of 4 | tt, Q of 12 | ss, Q of 4 | ss, Q of 12 | ff, Q of 4 | ff, Q of 12 |
+| --- | --- | --- | --- | --- | --- | --- |
+| Lock code, before and after | 42, 42 | 15, 15 | 42, 42 | 15, 15 | 41, 41 | 14, 14 |
+| Locked swing before (mV) | 228.62 | 254.29 | 235.14 | 255.88 | 201.53 | 216.14 |
+| Locked swing after (mV) | 228.26 | 253.97 | 235.08 | 255.87 | 199.72 | 214.74 |
+| Frequency error before (%) | -0.234 | -0.161 | -0.157 | -0.077 | -0.254 | -0.225 |
+| Frequency error after (%) | -0.231 | -0.159 | -0.156 | -0.075 | -0.250 | -0.223 |
+| Code error after (LSB) | 0 | 0 | 0 | 0 | 0 | -1 |
+| Calibration run after (s of CPU) | 733.1 | 793.4 | 698.5 | 730.9 | 747.7 | 810.7 |
+
+"Before" is the `.ci/run` of commit 5f21244 and "after" the design run `signoff sim signoff/phetank.toml
+whole --corner tt,ss,ff --at coil_q=4,12` on commit a0cf008, six runs side by side, both with the array
+and the sensing path extracted. The code sweep, the model's lock code, start-up, duty cycle and supply
+current moved no row's figure by more than 0.03 uA, 0.1 us or 0.1 %. Its mismatch samples were stopped
+after the six nominal runs, to leave the machine to the crossing runs, so CI is the first to run them.
+The array's own row reads 334.0, 337.3 and 325.4 mV at tt, ss and ff (`signoff run
+signoff/gm_array.toml`, commit a0cf008), against 334.3, 338.1 and 326.4 mV before.
+
+The planted fault `tests/faults/ref_bleed_short.patch` moves with it. On a copy of commit a0cf008 with the
+patch applied, `signoff sim signoff/phetank.toml model --corner tt,ss,ff` gives the model's locked swing
+at a Q of 4 as 318.7 (tt), 316.1 (ss) and 320.8 mV (ff), so model_amplitude fails at ff by 0.8 mV and
+the fault is caught again; in the CI run of commit 5f21244 it read 313.8 to 318.9 mV and was a listed miss.
+
 ## Trip over mismatch
 
 `make offset` (`signoff sim tb/design.toml offset`) runs the bias tree, detector and comparator on a
@@ -74,43 +106,54 @@ trip 3 sigma low locks at 170.7 mV. At the fast hot crossing the array runs of t
 ## Crossings with mismatch
 
 `make crossing-samples` runs `whole` at both crossings of `tb/design.toml` with both coils and five
-fixed-seed samples each, 20 runs. Only 3 of them ran before the target was stopped to leave the machine
-to CI (commit 940d31c, extracted array and sensing path). The other three cases were then run one at a
-time with the same draw (`signoff sim tb/design.toml whole --corner ... --at coil_q=... --samples 5`,
-commit 5f21244), so 18 of the 20 runs were made, and samples 4 and 5 at the slow cold crossing with a Q
-of 4 stand in `signoff/pending`. `signoff/crossings.toml` holds the two tightest cases in every CI run
-with two samples each, from the same draw: its samples repeat those of the design runs to the last digit.
+fixed-seed samples each, 20 runs side by side. The table is its run on commit a0cf008 (`make
+crossing-samples JOBS=8`), with the array in wider fingers and the array and sensing path extracted. The
+swing is the range of the half-cycle peaks after LOCKED. `signoff/crossings.toml` holds the two tightest
+cases in every CI run with samples 1 and 2 of the same draw.
 
-| Crossing, coil | Sample | Lock code | Locked swing (mV) | Source |
-| --- | --- | --- | --- | --- |
-| ss, -40 C, 1.62 V, passives low, Q of 4 | 1 | 39 | 190.9 to 191.0 | make crossing-samples; samples 1 and 2 also in CI |
-| ss, -40 C, 1.62 V, passives low, Q of 4 | 2 | 35 | 185.6 to 185.7 | make crossing-samples; samples 1 and 2 also in CI |
-| ss, -40 C, 1.62 V, passives low, Q of 4 | 3 | 35 | 182.8 to 182.9 | make crossing-samples; samples 1 and 2 also in CI |
-| ss, -40 C, 1.62 V, passives low, Q of 12 | 1 | 14 | 210.1 to 211.7 | signoff sim, five samples |
-| ss, -40 C, 1.62 V, passives low, Q of 12 | 2 | 13 | 208.6 to 210.6 | signoff sim, five samples |
-| ss, -40 C, 1.62 V, passives low, Q of 12 | 3 | 13 | 211.6 to 213.7 | signoff sim, five samples |
-| ss, -40 C, 1.62 V, passives low, Q of 12 | 4 | 12 | 193.6 to 196.3 | signoff sim, five samples |
-| ss, -40 C, 1.62 V, passives low, Q of 12 | 5 | 14 | 194.2 to 196.3 | signoff sim, five samples |
-| ff, 85 C, 1.62 V, passives high, Q of 4 | 1 | 55 | 274.3 to 274.4 | signoff sim, five samples |
-| ff, 85 C, 1.62 V, passives high, Q of 4 | 2 | 51 | 270.7 to 270.8 | signoff sim, five samples |
-| ff, 85 C, 1.62 V, passives high, Q of 4 | 3 | 52 | 272.6 to 272.7 | signoff sim, five samples |
-| ff, 85 C, 1.62 V, passives high, Q of 4 | 4 | 51 | 275.1 to 275.3 | signoff sim, five samples |
-| ff, 85 C, 1.62 V, passives high, Q of 4 | 5 | 57 | 268.8 to 268.9 | signoff sim, five samples |
-| ff, 85 C, 1.62 V, passives high, Q of 12 | 1 | 19 | 289.4 to 291.7 | signoff sim, five samples; samples 1 and 2 also in CI |
-| ff, 85 C, 1.62 V, passives high, Q of 12 | 2 | 17 | 269.2 to 272.7 | signoff sim, five samples; samples 1 and 2 also in CI |
-| ff, 85 C, 1.62 V, passives high, Q of 12 | 3 | 18 | 283.3 to 286.4 | signoff sim, five samples; samples 1 and 2 also in CI |
-| ff, 85 C, 1.62 V, passives high, Q of 12 | 4 | 17 | 277.2 to 280.6 | signoff sim, five samples; samples 1 and 2 also in CI |
-| ff, 85 C, 1.62 V, passives high, Q of 12 | 5 | 20 | 289.2 to 291.6 | signoff sim, five samples; samples 1 and 2 also in CI |
+| Crossing, coil | Sample | Lock code | Locked swing (mV) |
+| --- | --- | --- | --- |
+| ss, -40 C, 1.62 V, passives low, Q of 4 | 1 | 37 | 179.3 to 179.4 |
+| ss, -40 C, 1.62 V, passives low, Q of 4 | 2 | 35 | 182.9 to 183.0 |
+| ss, -40 C, 1.62 V, passives low, Q of 4 | 3 | 37 | 193.2 to 193.3 |
+| ss, -40 C, 1.62 V, passives low, Q of 4 | 4 | 34 | 180.7 to 180.8 |
+| ss, -40 C, 1.62 V, passives low, Q of 4 | 5 | 42 | 192.4 to 192.6 |
+| ss, -40 C, 1.62 V, passives low, Q of 12 | 1 | 13 | 194.0 to 196.2 |
+| ss, -40 C, 1.62 V, passives low, Q of 12 | 2 | 13 | 210.2 to 212.2 |
+| ss, -40 C, 1.62 V, passives low, Q of 12 | 3 | 13 | 206.6 to 208.8 |
+| ss, -40 C, 1.62 V, passives low, Q of 12 | 4 | 12 | 189.4 to 192.3 |
+| ss, -40 C, 1.62 V, passives low, Q of 12 | 5 | 15 | 212.9 to 214.2 |
+| ff, 85 C, 1.62 V, passives high, Q of 4 | 1 | 54 | 268.6 to 268.7 |
+| ff, 85 C, 1.62 V, passives high, Q of 4 | 2 | 51 | 267.9 to 268.0 |
+| ff, 85 C, 1.62 V, passives high, Q of 4 | 3 | 52 | 273.0 to 273.1 |
+| ff, 85 C, 1.62 V, passives high, Q of 4 | 4 | 50 | 265.7 to 265.9 |
+| ff, 85 C, 1.62 V, passives high, Q of 4 | 5 | 59 | 280.6 to 280.7 |
+| ff, 85 C, 1.62 V, passives high, Q of 12 | 1 | 19 | 291.3 to 293.7 |
+| ff, 85 C, 1.62 V, passives high, Q of 12 | 2 | 17 | 269.4 to 272.9 |
+| ff, 85 C, 1.62 V, passives high, Q of 12 | 3 | 18 | 289.8 to 292.8 |
+| ff, 85 C, 1.62 V, passives high, Q of 12 | 4 | 17 | 273.1 to 276.6 |
+| ff, 85 C, 1.62 V, passives high, Q of 12 | 5 | 20 | 288.7 to 291.1 |
 
-Every locked swing lies within 150 to 320 mV. The highest, 291.7 mV, leaves 28.3 mV to the limit, and the
-lowest, 182.9 mV, 32.9 mV. The model's window above reaches 318.8 and 170.7 mV at the same two cases,
-because 3 sigma lies beyond what three to five samples show.
+Every locked swing lies within 150 to 320 mV. The highest, 293.7 mV, leaves 26.3 mV to the limit, and the
+lowest, 179.3 mV, 29.3 mV. With a Q of 12 the swing is still falling after LOCKED: its peaks over the last
+ten half cycles read 1.2 to 3.4 mV below the highest of the first ten (291.4 against 293.7 mV in sample 1
+at the fast hot crossing, 189.4 against 192.3 mV in sample 4 at the slow cold one). With a Q of 4 it has
+settled to 0.2 mV. COMP stays high after LOCKED in all 20 runs (whole.txt of each run, read with the peak
+finder of `tb/waveform.py`).
+The model's window above reaches 318.8 and 170.7 mV at the same two cases, because 3 sigma lies beyond
+what five samples show.
+
+The array's redraw changed the mismatch draw of every sample, since each kit device takes its own
+numbers. Before it, the same 20 runs, made in parts on commits 940d31c, 5f21244 and fbbc06a, locked at
+181.0 to 291.7 mV.
 
 ## Code sweep under mismatch
 
-The whole bench of `signoff/phetank.toml` runs `tb/whole.py --sweep`, so each of CI's two mismatch
-samples at every corner and coil runs its code sweep too. The model stays nominal. The figures come from
-the `.ci/run` of commit 5f21244 (extracted array and sensing path). The code error is the lock code less
+Up to commit a0cf008 the whole bench of `signoff/phetank.toml` ran `tb/whole.py --sweep`, so each of CI's
+two mismatch samples at every corner and coil ran its code sweep too. The model stays nominal. The figures
+come from the `.ci/run` of commit 5f21244 (extracted array and sensing path, the array before its wider
+fingers). No row judges a sampled run's code, so CI's samples now leave the sweep out, as the
+architecture's bench table plans, and `make sweeps` runs it on two samples at each corner and coil. The code error is the lock code less
 one above the lowest tripping code.
 
 | Corner | Q | Run | Lock code | Lowest tripping code | Code error (LSB) |
@@ -153,11 +196,12 @@ kit's device generators. In the `.ci/run` of commit 5f21244 each of `signoff/bia
 `signoff/peak_detector.toml` and `signoff/comparator.toml` ended SIGNOFF PASS: zero DRC errors in the
 KLayout deck and in Magic's full rules, an LVS match, and its own row at tt, ss and ff on the extracted
 block. The planted layout fault `tests/faults/detector_bleeds_swapped.patch`, which swaps the HOLD and
-REF bleed drains, was caught by LVS.
+REF bleed drains, was caught by LVS. The array's line is that of commit a0cf008, which passes its
+configuration the same way.
 
 | Block | Area (um2) | Wiring (fF) | Devices drawn | Dummies | Own row | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| gm_array | 8064 | 1674 | 289 | 34 | Swing at full code, Q of 4, at least 265 mV | 334.3 | 338.1 | 326.4 |
+| gm_array | 8308 | 1513 | 199 | 18, and 16 dummy poly stripes | Swing at full code, Q of 4, at least 265 mV | 334.0 | 337.3 | 325.4 |
 | bias_tree | 27209 | 1250 | 83 transistors, 22 resistor segments, 1 MIM | 6 | ITH within 0.245 to 0.255 uA | 0.2498 | 0.2467 | 0.2485 |
 | peak_detector | 16242 | 880 | 25 transistors, 40 resistor segments, 4 MIMs | 6 | Gain at 190 to 220 mV, at least 0.231 | 0.343 | 0.382 | 0.313 |
 | comparator | 5300 | 528 | 50 transistors, 12 resistor segments, 2 MIMs | 4 | Delay at 3 mV of overdrive, at most 1.5 us | 1.12 | 1.28 | 1.15 |
@@ -194,7 +238,17 @@ steady run at code 14 (`failures/whole_on_sparse.md`). A maximum time step of 20
 21%, but it moved that run's frequency by 0.08%, a tenth of the frequency row's margin, so it was not
 taken. The budget is still missed by a factor of 2.8, and part of that is the machine: the design of
 commit 0570365, unchanged, had spent 906 s of CPU in its calibration run here when that run was stopped,
-where its own CI run had taken 384.4 s. The row stands in `signoff/pending`.
+where its own CI run had taken 384.4 s.
+
+The fourth attempt redraws the array in wider fingers (above): 199 devices in place of 289. A 30 us
+steady run at code 14 on copies of the two extracted netlists, run side by side, took 37.0 s of CPU with
+the new array against 53.3 s with the old one. In the design run of commit a0cf008, with six whole runs
+side by side, one whole run at tt with a Q of 12 took 793.4 + 188.9 + 148.1 + 6.1 = 1136.5 s of CPU
+(calibration, steady runs, model block runs, `.noise`), against 1354.8 s in the CI run above. The
+sampled whole runs of CI, 12 of them, no longer run the code sweep's two steady runs each. The same
+steady run took 43.9 s alone on the machine and 66.1 s beside six other runs, so a CPU figure here also
+reads the machine's load. The budget is still missed, and the row stands in `signoff/pending`
+(`failures/whole_cpu_budget.md`).
 
 ## Runs before the sensing path was matched
 
