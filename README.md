@@ -72,9 +72,11 @@ SATURATED taken from the lock code (caught by fsm_bench) are caught. The short R
 model's trip by about 95 mV but no longer took the model's swing at a Q of 4 over 320 mV there (313.8 to
 318.9 mV), so it was a listed miss.
 
-Two items stand in `signoff/pending`: the trip's 3 sigma at the comparator input (5.78 mV at ss and
-6.10 mV at the fast hot crossing against 5 mV, met at tt, ff and the slow crossing), and the CPU budget of
-a whole run (1136.5 s against 480 s in a design run on the redrawn array, 1354.8 s in the CI run above).
+Five items stand in `signoff/pending`: the trip's 3 sigma at the comparator input (5.78 mV at ss and
+6.10 mV at the fast hot crossing against 5 mV, met at tt, ff and the slow crossing), the CPU budget of
+a whole run (1146.7 s against 480 s in the `.ci/run` of commit 64eff44 on the redrawn array, 1354.8 s in
+the CI run above), the squarer and the core's assembly, which are not drawn yet, and the offset deck,
+whose drive stands in for the array and tank.
 All 20 runs of `make crossing-samples` on commit a0cf008 lock within 179.3 to 293.7 mV.
 `make check` took 99 minutes of wall time on 8 cores. `doc/datasheet.md` is the user guide with these
 figures, `doc/model.md` the model, `doc/logic.md` the FSM's testbench and flow, and `doc/corners.md` the
