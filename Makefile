@@ -13,7 +13,8 @@ CORNER ?= tt
 Q ?= 12
 JOBS ?= 4
 
-.PHONY: all netlists layout fsm test smoke whole headroom trials offset crossings crossing-samples sweeps window \
+.PHONY: all netlists layout fsm test smoke whole headroom trials offset crossings crossing-samples sweeps \
+  crossing-sweeps gates window \
   model tank-table records \
   fsm-bench flow modes restart-slow plots signoff check clean
 
@@ -90,6 +91,18 @@ crossing-samples: all
 sweeps: all
 	signoff sim $(DESIGN) sweep --corner tt,ss,ff --at coil_q=4,12 --samples 2 -j $(JOBS) --out build/sweeps
 	@cat build/sweeps/spec/table.md
+
+# code sweep on two mismatch samples at the slow cold crossing, Q of 4
+crossing-sweeps: all
+	signoff sim $(DESIGN) sweep --corner ss_cold_passives_low --at coil_q=4 --samples 2 -j $(JOBS) --out build/crossing_sweeps
+	@cat build/crossing_sweeps/spec/table.md
+
+# tail gates after a kick, 30 mismatch samples at ss (Q of 12) and at the slow cold crossing (Q of 4)
+gates: all
+	signoff sim $(DESIGN) gate_settle --corner ss --at coil_q=12 --samples 30 -j $(JOBS) --out build/gates/ss
+	signoff sim $(DESIGN) gate_settle --corner ss_cold_passives_low --at coil_q=4 --samples 30 -j $(JOBS) \
+	  --out build/gates/ss_cold_passives_low
+	@cat build/gates/ss/spec/table.md build/gates/ss_cold_passives_low/spec/table.md
 
 # model's locked swing at the trip's mean and 3 sigma, every corner and crossing
 WINDOW_CORNERS := tt ss ff ss_cold_passives_low ff_hot_passives_high

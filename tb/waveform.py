@@ -196,3 +196,31 @@ def trials(t, code, full=63):
             found.append((t[start], t[index], int(held[0])))
             start = None
     return found
+
+
+def gate_lag(t, gates, reference, found, window):
+    """Largest |gate - reference| of the segments on in each trial, over its last WINDOW.
+
+    GATES holds one waveform a code bit, and FOUND the trials as (start, end, code).
+    Returns the lag with its sign, the trial's code and the bit.
+    """
+    if not found:
+        raise WaveformError("no trial to judge")
+    t = np.asarray(t, dtype=float)
+    worst = None
+    for start, end, code in found:
+        if end - window < start or end - window < t[0] or end > t[-1]:
+            raise WaveformError(f"the window of the trial ending at {end:.3e} s lies outside it")
+        inside = (t >= end - window) & (t <= end)
+        for bit in range(len(gates)):
+            if not code >> bit & 1:
+                continue
+            lag = np.asarray(gates[bit], dtype=float)[inside] - np.asarray(reference, dtype=float)[inside]
+            index = int(np.argmax(np.abs(lag)))
+            if worst is None or abs(lag[index]) > abs(worst[0]):
+                worst = (float(lag[index]), code, bit)
+        if code >> len(gates):
+            raise WaveformError(f"code {code} has a bit above the {len(gates)} gates")
+    if worst is None:
+        raise WaveformError("no trial turns a segment on")
+    return worst

@@ -30,6 +30,7 @@ KICK_US = 2
 TRIAL_US = 60
 SAMPLES = 8
 TRIP_HOLD = 5e-6
+SAMPLE_WINDOW = 8e-6
 PULL_WINDOW = 30e-6
 SIMULATION_TIMEOUT = 3600
 
@@ -45,6 +46,7 @@ set ngbehavior=hsa
 
 SAVED = ["v(coilp)", "v(coiln)", "v(clkout)", "v(comp)", "v(en)", "i(vdd)"]
 FSM_SAVED = ["v(locked)", "v(saturated)"] + [f"v(code{bit})" for bit in range(6)]
+GATE_SAVED = [f"v(xcore.xarray.gate{bit})" for bit in range(6)] + ["v(xcore.nbias_array)"]
 
 
 def progress(message):
@@ -180,19 +182,19 @@ def logic_lines(vdd, run=None, mode=0, code_in=0, nper=4, fref="clk"):
 
 def whole_run(vdd, rp, saved=()):
     body = bench_lines(vdd, rp, core_enable="ana_en") + logic_lines(vdd)
-    text = deck("phetank whole circuit", body, WHOLE_STOP, SAVED + FSM_SAVED + list(saved), "whole.txt")
+    text = deck("phetank whole circuit", body, WHOLE_STOP, SAVED + FSM_SAVED + GATE_SAVED + list(saved), "whole.txt")
     return simulate("whole", text)
 
 
-def held_run(vdd, rp, code, saved=()):
-    """Run from full code into CODE held after the start and its kick."""
+def held_run(vdd, rp, code, saved=(), length=TRIAL_US * 1e-6):
+    """Run from full code into CODE held for LENGTH after the start and its kick."""
     held = (START_US + KICK_US) * 1e-6
     sources = []
     for bit in range(6):
         level = vdd if code >> bit & 1 else 0
         sources.append(f"vcode{bit} code{bit} 0 pwl(0 {vdd} {held} {vdd} {held + 5e-9} {level})")
     body = bench_lines(vdd, rp) + "\n* code held\n" + "\n".join(sources) + "\n"
-    stop = held + TRIAL_US * 1e-6
+    stop = held + length
     name = f"steady_{code}"
     return simulate(name, deck(f"phetank steady code {code}", body, stop, SAVED + list(saved), f"{name}.txt"))
 
@@ -341,6 +343,17 @@ def main():
         figures["clock_startup_us"] = (settled - enable) * 1e6
     else:
         progress("the output clock never settled, so clock_startup_us is not printed")
+
+    # judge the tail gates against NBIAS_ARRAY while each trial is sampled
+    try:
+        found = wf.trials(t, wf.code_word(data, vdd))
+        gates = [data[f"v(xcore.xarray.gate{bit})"] for bit in range(6)]
+        lag, lag_code, lag_bit = wf.gate_lag(t, gates, data["v(xcore.nbias_array)"], found, SAMPLE_WINDOW)
+    except wf.WaveformError as error:
+        progress(f"tail gates not judged: {error}")
+    else:
+        figures["tail_gate_lag_mv"] = 1e3 * abs(lag)
+        progress(f"tail gate lag {1e3 * lag:+.3f} mV at worst, GATE{lag_bit} in the trial of code {lag_code}")
 
     # judge the locked swing
     regulated = 0

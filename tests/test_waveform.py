@@ -192,3 +192,49 @@ def test_code_word_needs_every_bit():
     data = {"time": np.linspace(0, 1e-6, 5), "v(code0)": np.zeros(5)}
     with pytest.raises(wf.WaveformError):
         wf.code_word(data, 1.8)
+
+
+# tail gate lag in the trials' sampling windows
+
+def gate_case(first, second):
+    t = np.linspace(0, 60e-6, 6001)
+    reference = np.full_like(t, 0.74)
+    gates = [reference.copy() for _ in range(6)]
+    # trial 1 (code 16, 10 to 30 us) settles to a lag of FIRST, trial 2 (code 3, 32 to 52 us) to SECOND on bit 1
+    gates[4] = np.where((t > 10e-6) & (t < 30e-6), 0.74 + first * (1 + np.exp(-(t - 10e-6) / 2e-6)), 0.74)
+    gates[1] = np.where((t > 32e-6) & (t < 52e-6), 0.74 + second, 0.74)
+    return t, gates, reference, [(10e-6, 30e-6, 16), (32e-6, 52e-6, 3)]
+
+
+@pytest.mark.parametrize("first, second", [(0.002, -0.0005), (0.0005, -0.002)])
+def test_gate_lag_takes_worst_trial(first, second):
+    t, gates, reference, found = gate_case(first, second)
+    lag, code, bit = wf.gate_lag(t, gates, reference, found, 8e-6)
+    if abs(first) > abs(second):
+        assert (code, bit) == (16, 4)
+        # the exponential has fallen to 1.8e-3 of its start at 22 us
+        assert lag == pytest.approx(first * (1 + math.exp(-6)), rel=1e-3)
+    else:
+        assert (code, bit, lag) == (3, 1, pytest.approx(second))
+
+
+def test_gate_lag_ignores_segments_that_are_off():
+    t, gates, reference, found = gate_case(0.0005, 0.0)
+    gates[0] = gates[0] + 0.1
+    lag, code, bit = wf.gate_lag(t, gates, reference, found[:1], 8e-6)
+    assert (code, bit) == (16, 4)
+
+
+def test_gate_lag_keeps_the_sign():
+    t, gates, reference, found = gate_case(-0.003, 0.0)
+    assert wf.gate_lag(t, gates, reference, found, 8e-6)[0] < -0.003
+
+
+def test_gate_lag_needs_a_trial_and_a_whole_window():
+    t, gates, reference, found = gate_case(0.001, 0.0)
+    with pytest.raises(wf.WaveformError):
+        wf.gate_lag(t, gates, reference, [], 8e-6)
+    with pytest.raises(wf.WaveformError):
+        wf.gate_lag(t, gates, reference, [(50e-6, 70e-6, 16)], 8e-6)
+    with pytest.raises(wf.WaveformError):
+        wf.gate_lag(t, gates, reference, [(10e-6, 30e-6, 64)], 8e-6)

@@ -117,6 +117,8 @@ Other design runs, outside CI, use `tb/design.toml`:
 | `make crossings` | Each block's shortest bench at the two crossings, side by side (`JOBS=4`) |
 | `make crossing-samples` | The whole circuit at both crossings and both coils, five mismatch samples each |
 | `make sweeps` | The whole circuit with its code sweep on two mismatch samples at each corner and coil |
+| `make crossing-sweeps` | The same at the slow cold crossing with the passives low, Q of 4 |
+| `make gates` | The array's tail gates against NBIAS_ARRAY in a trial after the kick, 30 mismatch samples at ss (Q of 12) and at the slow cold crossing (Q of 4) |
 | `make window` | The model at every corner and crossing, then its locked swing at the trip's mean and 3 sigma (after `make offset`) |
 | `make model CORNER=ss` | The model's block runs and figures at one corner |
 | `make records` | The model at tt, ss and ff, then its lock against coil Q and its search margins in `build/records` |
