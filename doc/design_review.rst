@@ -286,3 +286,9 @@ runs and 30-seed offset decks with and without the real bias tree. Its findings 
        318.8 mV over every corner and crossing) and ``make crossing-samples``. The 3 sigma at the
        comparator input is still 5.78 mV at ss and 6.10 mV at the fast hot crossing, against 5 mV, and
        stands in ``signoff/pending``.
+   * - R25
+     - At ss, 1.62 V, -40 C the minimum tail-gate switches conducted only below threshold, so kicked
+       gates lagged NBIAS_ARRAY by millivolts into the trials' sampling windows.
+     - serious
+     - Switches of lvt 2/0.5.
+     - Row tail_gate_lag, and ``make gates``.

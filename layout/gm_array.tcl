@@ -23,6 +23,7 @@ foreach {kind device width length pitch} {
     npair   nfet_01v8_lvt 12   0.15 1.1
     ppair   pfet_01v8     25.2 0.15 1.1
     tail    nfet_01v8     2    2    2.9
+    lswitch nfet_01v8_lvt 2    0.5  1.45
     nswitch nfet_01v8     0.42 0.15 1.1
     pswitch pfet_01v8     0.84 0.15 1.1
 } {
@@ -302,10 +303,15 @@ for {set k 0} {$k < 6} {incr k} {lappend slots [list CODEB$k CODE$k VDD]}
 row pswitch $x0 $slots
 set y [expr {$y + 0.5}]
 
-# draw the tail-gate switches and pull-downs
+# draw the tail-gate switches, then the pull-downs
+# Segments 4 and 5 take 2 and 4 switch units, in step with their tail gates.
+set slots {}
+foreach k {0 1 2 3 4 4 5 5 5 5} {lappend slots [list NBIAS_ARRAY CODE$k GATE$k]}
+row lswitch $x0 $slots
+set y [expr {$y + 0.5}]
 set slots {}
 for {set k 0} {$k < 6} {incr k} {
-    lappend slots [list NBIAS_ARRAY CODE$k GATE$k] [list GATE$k CODEB$k VSS] [list CODEB$k CODE$k VSS]
+    lappend slots [list GATE$k CODEB$k VSS] [list CODEB$k CODE$k VSS]
 }
 row nswitch $x0 $slots
 set y [expr {$y + 1.0}]

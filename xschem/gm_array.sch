@@ -116,9 +116,9 @@ C {devices/lab_pin.sym} -20 -280 0 0 {name=lt0b lab=GATE0}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=lt0c lab=VSS}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=lt0d lab=VSS}
 T {1 x 2/2 tail. 1.75 uA a unit near weak inversion, so it holds at VDS of 0.15 V.} 40 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MS0
-W=0.42
-L=0.15
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -140 0 0 {name=MS0
+W=2
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -127,14 +127,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -170 0 1 {name=ls0a lab=NBIAS_ARRAY}
 C {devices/lab_pin.sym} -20 -140 0 0 {name=ls0b lab=CODE0}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=ls0c lab=GATE0}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=ls0d lab=VSS}
-T {Minimum size. It only charges the tail gates.} 40 -120 0 0 0.2 0.2 {}
+T {lvt 2/0.5, about 0.2 V over its threshold at ss, 1.62 V, -40 C with the gate's
+0.74 V of body bias, so it holds the tail gate to NBIAS_ARRAY in every mismatch sample.} 40 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -140 0 0 {name=MD0
 W=0.42
 L=0.15
@@ -250,9 +251,9 @@ C {devices/lab_pin.sym} 380 -280 0 0 {name=lt1b lab=GATE1}
 C {devices/lab_pin.sym} 420 -250 0 1 {name=lt1c lab=VSS}
 C {devices/lab_pin.sym} 420 -280 0 1 {name=lt1d lab=VSS}
 T {2 x 2/2 tail. 1.75 uA a unit near weak inversion, so it holds at VDS of 0.15 V.} 440 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -140 0 0 {name=MS1
-W=0.42
-L=0.15
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -140 0 0 {name=MS1
+W=2
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -261,14 +262,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -170 0 1 {name=ls1a lab=NBIAS_ARRAY}
 C {devices/lab_pin.sym} 380 -140 0 0 {name=ls1b lab=CODE1}
 C {devices/lab_pin.sym} 420 -110 0 1 {name=ls1c lab=GATE1}
 C {devices/lab_pin.sym} 420 -140 0 1 {name=ls1d lab=VSS}
-T {Minimum size. It only charges the tail gates.} 440 -120 0 0 0.2 0.2 {}
+T {lvt 2/0.5, about 0.2 V over its threshold at ss, 1.62 V, -40 C with the gate's
+0.74 V of body bias, so it holds the tail gate to NBIAS_ARRAY in every mismatch sample.} 440 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -140 0 0 {name=MD1
 W=0.42
 L=0.15
@@ -384,9 +386,9 @@ C {devices/lab_pin.sym} 780 -280 0 0 {name=lt2b lab=GATE2}
 C {devices/lab_pin.sym} 820 -250 0 1 {name=lt2c lab=VSS}
 C {devices/lab_pin.sym} 820 -280 0 1 {name=lt2d lab=VSS}
 T {4 x 2/2 tail. 1.75 uA a unit near weak inversion, so it holds at VDS of 0.15 V.} 840 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -140 0 0 {name=MS2
-W=0.42
-L=0.15
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -140 0 0 {name=MS2
+W=2
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -395,14 +397,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -170 0 1 {name=ls2a lab=NBIAS_ARRAY}
 C {devices/lab_pin.sym} 780 -140 0 0 {name=ls2b lab=CODE2}
 C {devices/lab_pin.sym} 820 -110 0 1 {name=ls2c lab=GATE2}
 C {devices/lab_pin.sym} 820 -140 0 1 {name=ls2d lab=VSS}
-T {Minimum size. It only charges the tail gates.} 840 -120 0 0 0.2 0.2 {}
+T {lvt 2/0.5, about 0.2 V over its threshold at ss, 1.62 V, -40 C with the gate's
+0.74 V of body bias, so it holds the tail gate to NBIAS_ARRAY in every mismatch sample.} 840 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -140 0 0 {name=MD2
 W=0.42
 L=0.15
@@ -518,9 +521,9 @@ C {devices/lab_pin.sym} 1180 -280 0 0 {name=lt3b lab=GATE3}
 C {devices/lab_pin.sym} 1220 -250 0 1 {name=lt3c lab=VSS}
 C {devices/lab_pin.sym} 1220 -280 0 1 {name=lt3d lab=VSS}
 T {8 x 2/2 tail. 1.75 uA a unit near weak inversion, so it holds at VDS of 0.15 V.} 1240 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -140 0 0 {name=MS3
-W=0.42
-L=0.15
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -140 0 0 {name=MS3
+W=2
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -529,14 +532,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -170 0 1 {name=ls3a lab=NBIAS_ARRAY}
 C {devices/lab_pin.sym} 1180 -140 0 0 {name=ls3b lab=CODE3}
 C {devices/lab_pin.sym} 1220 -110 0 1 {name=ls3c lab=GATE3}
 C {devices/lab_pin.sym} 1220 -140 0 1 {name=ls3d lab=VSS}
-T {Minimum size. It only charges the tail gates.} 1240 -120 0 0 0.2 0.2 {}
+T {lvt 2/0.5, about 0.2 V over its threshold at ss, 1.62 V, -40 C with the gate's
+0.74 V of body bias, so it holds the tail gate to NBIAS_ARRAY in every mismatch sample.} 1240 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -140 0 0 {name=MD3
 W=0.42
 L=0.15
@@ -652,10 +656,10 @@ C {devices/lab_pin.sym} 1580 -280 0 0 {name=lt4b lab=GATE4}
 C {devices/lab_pin.sym} 1620 -250 0 1 {name=lt4c lab=VSS}
 C {devices/lab_pin.sym} 1620 -280 0 1 {name=lt4d lab=VSS}
 T {16 x 2/2 tail. 1.75 uA a unit near weak inversion, so it holds at VDS of 0.15 V.} 1640 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -140 0 0 {name=MS4
-W=0.42
-L=0.15
-nf=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -140 0 0 {name=MS4
+W=4
+L=0.5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -663,14 +667,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 -170 0 1 {name=ls4a lab=NBIAS_ARRAY}
 C {devices/lab_pin.sym} 1580 -140 0 0 {name=ls4b lab=CODE4}
 C {devices/lab_pin.sym} 1620 -110 0 1 {name=ls4c lab=GATE4}
 C {devices/lab_pin.sym} 1620 -140 0 1 {name=ls4d lab=VSS}
-T {Minimum size. It only charges the tail gates.} 1640 -120 0 0 0.2 0.2 {}
+T {2 x lvt 2/0.5. From segment 3 up the switch grows with the tail gates that it holds,
+so the tails' ripple on each gate stays that of segment 3.} 1640 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -140 0 0 {name=MD4
 W=0.42
 L=0.15
@@ -786,10 +791,10 @@ C {devices/lab_pin.sym} 1980 -280 0 0 {name=lt5b lab=GATE5}
 C {devices/lab_pin.sym} 2020 -250 0 1 {name=lt5c lab=VSS}
 C {devices/lab_pin.sym} 2020 -280 0 1 {name=lt5d lab=VSS}
 T {32 x 2/2 tail. 1.75 uA a unit near weak inversion, so it holds at VDS of 0.15 V.} 2040 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -140 0 0 {name=MS5
-W=0.42
-L=0.15
-nf=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -140 0 0 {name=MS5
+W=8
+L=0.5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -797,14 +802,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2020 -170 0 1 {name=ls5a lab=NBIAS_ARRAY}
 C {devices/lab_pin.sym} 1980 -140 0 0 {name=ls5b lab=CODE5}
 C {devices/lab_pin.sym} 2020 -110 0 1 {name=ls5c lab=GATE5}
 C {devices/lab_pin.sym} 2020 -140 0 1 {name=ls5d lab=VSS}
-T {Minimum size. It only charges the tail gates.} 2040 -120 0 0 0.2 0.2 {}
+T {4 x lvt 2/0.5, scaled as MS4.} 2040 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -140 0 0 {name=MD5
 W=0.42
 L=0.15

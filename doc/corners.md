@@ -189,6 +189,39 @@ In that nominal run the swing was still falling when LOCKED rose: its half-cycle
 the amplitude row's 216.1 mV there is the start of that settling and the settled swing is 209.3 mV. Both
 lie within 150 to 320 mV (whole.txt of that run, read with the peak finder of `tb/waveform.py`).
 
+## Tail-gate switches
+
+The minimum nfet_01v8 switches that tied each tail gate to NBIAS_ARRAY conducted only below threshold at
+ss, 1.62 V and -40 C, so the gates of the large segments lagged NBIAS_ARRAY by millivolts into the
+trials' sampling windows (`failures/array_switch_subthreshold.md`). They are now nfet_01v8_lvt units
+of 2/0.5, one each for segments 0 to 3, two for segment 4 and four for segment 5, in a row of their own.
+The gate's largest difference from NBIAS_ARRAY in each sampling window is a figure of every whole run
+(`tail_gate_lag`, at most 0.5 mV), and `make gates` reads it over 30 samples in a trial of code 24 after
+the 12 us start. Every run here has the array and the sensing path extracted.
+
+| Run | Before | After |
+| --- | --- | --- |
+| `make gates`, ss, Q of 12, 30 samples | 3.13 to 7.14 mV | 0.045 to 0.103 mV |
+| `make gates`, ss, -40 C, passives low, Q of 4, 30 samples | 0.19 to 1.57 mV | 0.002 to 0.020 mV |
+| Whole run, ss, Q of 12, nominal, samples 1 and 2 | | 0.108, 0.085 and 0.107 mV |
+| Whole run, ss, -40 C, passives low, Q of 4, samples 1 and 2 | | 0.046 and 0.060 mV |
+
+"Before" is the same bench on the earlier array through a copy of `tb/design.toml`. The whole runs are
+`signoff sim signoff/phetank.toml whole --corner ss --at coil_q=12 --samples 2` and `make
+crossing-sweeps`, both on the redrawn array.
+
+`make crossing-sweeps` locks at codes 38 and 34 on samples 1 and 2, each one above its lowest tripping
+code (37 and 33), and the same runs on the earlier array locked at 37 and 35, also with a code error of
+0. On the earlier array `signoff sim tb/design.toml sweep --corner ss --at coil_q=12 --samples 6` locked
+every sample at one above its lowest tripping code (15 to 18), so the project's seeds do not reproduce
+the wrong searches that the slow switches were seen to cause on another draw. The row that shows the
+fault is the gate's own.
+
+The array's own row (`signoff run signoff/gm_array.toml`) reads 333.9, 329.6 and 325.7 mV at tt, ss and
+ff, against 334.0, 337.3 and 325.4 mV before. The drop at ss is likely the average lift that the tails'
+ripple gave the gates behind the weak switches (a mean of up to 0.90 mV in the gate bench before), which
+was not checked in the array's own bench.
+
 ## Drawn sensing path
 
 `layout/bias_tree.tcl`, `layout/peak_detector.tcl` and `layout/comparator.tcl` draw their blocks with the
@@ -196,12 +229,12 @@ kit's device generators. In the `.ci/run` of commit 5f21244 each of `signoff/bia
 `signoff/peak_detector.toml` and `signoff/comparator.toml` ended SIGNOFF PASS: zero DRC errors in the
 KLayout deck and in Magic's full rules, an LVS match, and its own row at tt, ss and ff on the extracted
 block. The planted layout fault `tests/faults/detector_bleeds_swapped.patch`, which swaps the HOLD and
-REF bleed drains, was caught by LVS. The array's line is that of commit a0cf008, which passes its
-configuration the same way.
+REF bleed drains, was caught by LVS. The array's line is that of the redrawn tail-gate switches
+(`signoff run signoff/gm_array.toml`), which passes its configuration the same way.
 
 | Block | Area (um2) | Wiring (fF) | Devices drawn | Dummies | Own row | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| gm_array | 8308 | 1513 | 199 | 18, and 16 dummy poly stripes | Swing at full code, Q of 4, at least 265 mV | 334.0 | 337.3 | 325.4 |
+| gm_array | 8754 | 1541 | 203 | 18, and 16 dummy poly stripes | Swing at full code, Q of 4, at least 265 mV | 333.9 | 329.6 | 325.7 |
 | bias_tree | 27209 | 1250 | 83 transistors, 22 resistor segments, 1 MIM | 6 | ITH within 0.245 to 0.255 uA | 0.2498 | 0.2467 | 0.2485 |
 | peak_detector | 16242 | 880 | 25 transistors, 40 resistor segments, 4 MIMs | 6 | Gain at 190 to 220 mV, at least 0.231 | 0.343 | 0.382 | 0.313 |
 | comparator | 5300 | 528 | 50 transistors, 12 resistor segments, 2 MIMs | 4 | Delay at 3 mV of overdrive, at most 1.5 us | 1.12 | 1.28 | 1.15 |

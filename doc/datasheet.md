@@ -312,13 +312,13 @@ estimate (`doc/model.md`).
 
 The currents come from the design run `signoff sim tb/design.toml currents --corner tt --at coil_q=12`
 on commit 5f21244, which holds the lock code 15 on the coil of Q 12 and meters each block's VDD
-(transistors, extracted array and sensing path, schematic squarer). The areas are those of commit
-a0cf008. The FSM is not in that run, because it
+(transistors, extracted array and sensing path, schematic squarer), before the array's tail-gate
+switches were redrawn. The areas are those of the present layouts. The FSM is not in that run, because it
 runs in Icarus, so its current is the stock flow's power report at the slow corner.
 
 | Block | Area | Budget | Current at tt, Q of 12, code 15 |
 | --- | --- | --- | --- |
-| gm_array | 8308 um2, drawn | 30 uA at code 17 | 29.98 uA |
+| gm_array | 8754 um2, drawn | 30 uA at code 17 | 29.98 uA |
 | bias_tree | 27209 um2, drawn | 2 uA | 2.27 uA |
 | peak_detector | 16242 um2, drawn | 0.5 uA | 1.02 uA |
 | comparator | 5300 um2, drawn | 2 uA | 2.00 uA |
@@ -338,12 +338,12 @@ leakage at 100 C.
 Each drawn block is a short Magic script in `layout/` that places the kit's generated devices, with the
 matching that sets its figure, and each has a sign-off configuration of its own with one row on the block
 alone. The figures come from the layouts that `make layout` draws on commit 5f21244, in the `.ci/run`
-named above, and the array's from commit a0cf008 (`signoff run signoff/gm_array.toml`). Each
-configuration ended SIGNOFF PASS there.
+named above, and the array's from its layout with the redrawn tail-gate switches (`signoff run
+signoff/gm_array.toml`). Each configuration ended SIGNOFF PASS there.
 
 | Block | Area (um2) | Devices drawn, dummies | Matching | Own row, extracted |
 | --- | --- | --- | --- | --- |
-| gm_array | 8308 | 199, 18 and 16 dummy poly stripes | Common-centroid rows: tails in 2/2 units with a dummy at each row end, the NMOS pair in 12 um and the PMOS pair in 25.2 um fingers with dummy poly at the row ends | Swing at full code, Q of 4: 334.0, 337.3 and 325.4 mV at tt, ss and ff, at least 265 mV |
+| gm_array | 8754 | 203, 18 and 16 dummy poly stripes | Common-centroid rows: tails in 2/2 units with a dummy at each row end, the NMOS pair in 12 um and the PMOS pair in 25.2 um fingers with dummy poly at the row ends | Swing at full code, Q of 4: 333.9, 329.6 and 325.7 mV at tt, ss and ff, at least 265 mV |
 | bias_tree | 27209 | 106 with 22 resistor segments and the MIM, 6 | Mirror units interdigitated in common centroid, cascodes above their mirrors | ITH: 0.2498, 0.2467 and 0.2485 uA, within 0.245 to 0.255 uA |
 | peak_detector | 16242 | 69 with 40 resistor segments and 4 MIMs, 6 | Followers in one row, bleed units in common centroid, divider resistors side by side | Gain at 190 to 220 mV: 0.343, 0.382 and 0.313, at least 0.231 |
 | comparator | 5300 | 64 with 12 resistor segments and 2 MIMs, 4 | Input pair common-centroid by finger, mirror pairs side by side, RTH with end dummies | Delay at 3 mV of overdrive: 1.12, 1.28 and 1.15 us, at most 1.5 us |
