@@ -292,3 +292,9 @@ runs and 30-seed offset decks with and without the real bias tree. Its findings 
      - serious
      - Switches of lvt 2/0.5.
      - Row tail_gate_lag, and ``make gates``.
+   * - R26
+     - The datasheet gave 1.75 uA units, a mismatch window without the array, and CLKOUT settled
+       through every trial.
+     - minor
+     - Each statement narrowed to what the runs show.
+     - The datasheet's calibration and mismatch sections.

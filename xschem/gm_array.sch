@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {Negative-gm array} -560 -700 0 0 0.6 0.6 {}
-T {Six binary segments of 1.75 uA units. Each segment has its own NMOS pair, tail and gate switch.
+T {Six binary segments of unit tails, about 2.0 uA a unit at tt. Each segment has its own NMOS pair,
+tail and gate switch.
 The PMOS pair has no tail and is drawn as one device, because its segments are in parallel.} -560 -640 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -560 -420 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -560 -390 0 0 {name=p2 lab=VSS}
@@ -57,7 +58,7 @@ C {devices/lab_pin.sym} -420 -440 0 0 {name=lpbb lab=COILP}
 C {devices/lab_pin.sym} -380 -410 0 1 {name=lpbc lab=COILN}
 C {devices/lab_pin.sym} -380 -440 0 1 {name=lpbd lab=VDD}
 T {Matches MPA.} -360 -420 0 0 0.2 0.2 {}
-T {Segment 0, 1 unit(s), 1.75 uA} 0 -700 0 0 0.3 0.3 {}
+T {Segment 0, 1 unit} 0 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -560 0 0 {name=MNA0
 W=12
 L=0.15
@@ -115,7 +116,7 @@ C {devices/lab_pin.sym} 20 -310 0 1 {name=lt0a lab=TAIL0}
 C {devices/lab_pin.sym} -20 -280 0 0 {name=lt0b lab=GATE0}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=lt0c lab=VSS}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=lt0d lab=VSS}
-T {1 x 2/2 tail. 1.75 uA a unit near weak inversion, so it holds at VDS of 0.15 V.} 40 -260 0 0 0.2 0.2 {}
+T {1 x 2/2 tail. About 2.0 uA a unit at tt, near weak inversion, so it holds at VDS of 0.15 V.} 40 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -140 0 0 {name=MS0
 W=2
 L=0.5
@@ -192,7 +193,7 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=lin0a lab=CODEB0}
 C {devices/lab_pin.sym} 180 0 0 0 {name=lin0b lab=CODE0}
 C {devices/lab_pin.sym} 220 30 0 1 {name=lin0c lab=VSS}
 C {devices/lab_pin.sym} 220 0 0 1 {name=lin0d lab=VSS}
-T {Segment 1, 2 unit(s), 3.5 uA} 400 -700 0 0 0.3 0.3 {}
+T {Segment 1, 2 units} 400 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -560 0 0 {name=MNA1
 W=12
 L=0.15
@@ -250,7 +251,7 @@ C {devices/lab_pin.sym} 420 -310 0 1 {name=lt1a lab=TAIL1}
 C {devices/lab_pin.sym} 380 -280 0 0 {name=lt1b lab=GATE1}
 C {devices/lab_pin.sym} 420 -250 0 1 {name=lt1c lab=VSS}
 C {devices/lab_pin.sym} 420 -280 0 1 {name=lt1d lab=VSS}
-T {2 x 2/2 tail. 1.75 uA a unit near weak inversion, so it holds at VDS of 0.15 V.} 440 -260 0 0 0.2 0.2 {}
+T {2 x 2/2 tail. About 2.0 uA a unit at tt, near weak inversion, so it holds at VDS of 0.15 V.} 440 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -140 0 0 {name=MS1
 W=2
 L=0.5
@@ -327,7 +328,7 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=lin1a lab=CODEB1}
 C {devices/lab_pin.sym} 580 0 0 0 {name=lin1b lab=CODE1}
 C {devices/lab_pin.sym} 620 30 0 1 {name=lin1c lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=lin1d lab=VSS}
-T {Segment 2, 4 unit(s), 7.0 uA} 800 -700 0 0 0.3 0.3 {}
+T {Segment 2, 4 units} 800 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -560 0 0 {name=MNA2
 W=24
 L=0.15
@@ -385,7 +386,7 @@ C {devices/lab_pin.sym} 820 -310 0 1 {name=lt2a lab=TAIL2}
 C {devices/lab_pin.sym} 780 -280 0 0 {name=lt2b lab=GATE2}
 C {devices/lab_pin.sym} 820 -250 0 1 {name=lt2c lab=VSS}
 C {devices/lab_pin.sym} 820 -280 0 1 {name=lt2d lab=VSS}
-T {4 x 2/2 tail. 1.75 uA a unit near weak inversion, so it holds at VDS of 0.15 V.} 840 -260 0 0 0.2 0.2 {}
+T {4 x 2/2 tail. About 2.0 uA a unit at tt, near weak inversion, so it holds at VDS of 0.15 V.} 840 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -140 0 0 {name=MS2
 W=2
 L=0.5
@@ -462,7 +463,7 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=lin2a lab=CODEB2}
 C {devices/lab_pin.sym} 980 0 0 0 {name=lin2b lab=CODE2}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=lin2c lab=VSS}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=lin2d lab=VSS}
-T {Segment 3, 8 unit(s), 14.0 uA} 1200 -700 0 0 0.3 0.3 {}
+T {Segment 3, 8 units} 1200 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -560 0 0 {name=MNA3
 W=48
 L=0.15
@@ -520,7 +521,7 @@ C {devices/lab_pin.sym} 1220 -310 0 1 {name=lt3a lab=TAIL3}
 C {devices/lab_pin.sym} 1180 -280 0 0 {name=lt3b lab=GATE3}
 C {devices/lab_pin.sym} 1220 -250 0 1 {name=lt3c lab=VSS}
 C {devices/lab_pin.sym} 1220 -280 0 1 {name=lt3d lab=VSS}
-T {8 x 2/2 tail. 1.75 uA a unit near weak inversion, so it holds at VDS of 0.15 V.} 1240 -260 0 0 0.2 0.2 {}
+T {8 x 2/2 tail. About 2.0 uA a unit at tt, near weak inversion, so it holds at VDS of 0.15 V.} 1240 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -140 0 0 {name=MS3
 W=2
 L=0.5
@@ -597,7 +598,7 @@ C {devices/lab_pin.sym} 1420 -30 0 1 {name=lin3a lab=CODEB3}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=lin3b lab=CODE3}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=lin3c lab=VSS}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=lin3d lab=VSS}
-T {Segment 4, 16 unit(s), 28.0 uA} 1600 -700 0 0 0.3 0.3 {}
+T {Segment 4, 16 units} 1600 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -560 0 0 {name=MNA4
 W=96
 L=0.15
@@ -655,7 +656,7 @@ C {devices/lab_pin.sym} 1620 -310 0 1 {name=lt4a lab=TAIL4}
 C {devices/lab_pin.sym} 1580 -280 0 0 {name=lt4b lab=GATE4}
 C {devices/lab_pin.sym} 1620 -250 0 1 {name=lt4c lab=VSS}
 C {devices/lab_pin.sym} 1620 -280 0 1 {name=lt4d lab=VSS}
-T {16 x 2/2 tail. 1.75 uA a unit near weak inversion, so it holds at VDS of 0.15 V.} 1640 -260 0 0 0.2 0.2 {}
+T {16 x 2/2 tail. About 2.0 uA a unit at tt, near weak inversion, so it holds at VDS of 0.15 V.} 1640 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -140 0 0 {name=MS4
 W=4
 L=0.5
@@ -732,7 +733,7 @@ C {devices/lab_pin.sym} 1820 -30 0 1 {name=lin4a lab=CODEB4}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=lin4b lab=CODE4}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=lin4c lab=VSS}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=lin4d lab=VSS}
-T {Segment 5, 32 unit(s), 56.0 uA} 2000 -700 0 0 0.3 0.3 {}
+T {Segment 5, 32 units} 2000 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -560 0 0 {name=MNA5
 W=192
 L=0.15
@@ -790,7 +791,7 @@ C {devices/lab_pin.sym} 2020 -310 0 1 {name=lt5a lab=TAIL5}
 C {devices/lab_pin.sym} 1980 -280 0 0 {name=lt5b lab=GATE5}
 C {devices/lab_pin.sym} 2020 -250 0 1 {name=lt5c lab=VSS}
 C {devices/lab_pin.sym} 2020 -280 0 1 {name=lt5d lab=VSS}
-T {32 x 2/2 tail. 1.75 uA a unit near weak inversion, so it holds at VDS of 0.15 V.} 2040 -260 0 0 0.2 0.2 {}
+T {32 x 2/2 tail. About 2.0 uA a unit at tt, near weak inversion, so it holds at VDS of 0.15 V.} 2040 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -140 0 0 {name=MS5
 W=8
 L=0.5

@@ -2,7 +2,8 @@
 
 phetank is a self-calibrating LC oscillator macro on SKY130 for inductive proximity and eddy-current
 sensors. It drives an off-chip coil near 1.0 MHz through a complementary cross-coupled negative-gm array
-of six binary segments (1 to 32 units of 1.75 uA). At every enable it searches the array for the smallest
+of six binary segments (1 to 32 units of about 2.0 uA at the typical corner, from the block currents
+below). At every enable it searches the array for the smallest
 code whose differential peak swing stays above the comparator's trip (214.7 mV at the typical corner,
 model), then adds one LSB and holds that code. The supply current therefore follows the coil's loss:
 39.1 uA with a coil Q of 12 and 92.7 uA with a Q of 4 at the typical corner (transistors with the
@@ -26,9 +27,11 @@ on CLKOUT.
 ![Calibration sequence](calibration_tt_q12.png)
 
 The calibration starts at full code for 30 clocks and then runs six trials, one for each bit from the
-MSB. Each trial opens with 2 clocks at full code, so the swing always approaches the trial code's steady
-swing from above, and holds the trial code for 28 clocks. The comparator is sampled on the last 8 clocks,
-and a trial passes only if every sample is high. After the last trial and one more kick the lock code is
+MSB. Each trial opens with 2 clocks at full code and holds the trial code for 28 clocks. Where the trial
+code sustains the coil, the kick makes the swing approach that code's steady swing from above. Where it
+cannot, the swing decays during the trial, and once it has collapsed CLKOUT stops until a later kick
+rebuilds it, so use CLKOUT as a clock only from LOCKED on. The comparator is sampled on the last 8 clocks, and a trial passes
+only if every sample is high. After the last trial and one more kick the lock code is
 applied, and LOCKED rises 21 clocks later.
 
 | Phase | CLK periods | Ends after EN |
@@ -265,6 +268,11 @@ and its routed layout.
 The rows of the disabled current, of the model's locked swing and of the trip's sigma are this project's
 own. Stretch rows are printed and gate nothing.
 
+In each of these runs CLKOUT stayed settled from the figure above to the end of the run. That holds only
+where no trial lets the swing collapse. At the slow cold crossing with the passives low and a Q of 4, a
+trial of code 24 ends with 44 to 118 mV of swing (`make gates`, extracted array and sensing path), and a
+lower trial code can let it die.
+
 Since that run the array has been redrawn in wider fingers (commit a0cf008), which cuts the CPU of a
 whole run. Its area is now 8308 um2. The design run `signoff sim signoff/phetank.toml whole` on that
 commit, at tt, ss and ff with both coils and no mismatch, locks at the same six codes as the CI run, with
@@ -285,8 +293,10 @@ the extracted sensing path, `doc/corners.md`). These are model figures.
 | ss, 1.62 V, -40 C, passives low | 1.42 mV | 170.7 to 202.9 mV | 194.1 to 216.6 mV |
 | ff, 1.62 V, 85 C, passives high | 2.03 mV | 258.0 to 290.2 mV | 273.1 to 318.8 mV |
 
-Over every corner and crossing the 3 sigma window of the locked swing is 170.7 to 318.8 mV, inside the
-specification's 150 to 320 mV. It is tightest at the fast hot crossing with a Q of 12.
+With the sensing path's trip moved by 3 sigma, the model's locked swing stays within 170.7 to 318.8 mV
+over every corner and crossing, inside the specification's 150 to 320 mV. It is tightest at the fast hot
+crossing with a Q of 12. The array's own mismatch is not in this window. The whole circuit's sampled runs
+carry it (the locked swing rows above and `doc/corners.md`).
 
 ## Swing against code and coil Q
 
