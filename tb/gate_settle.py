@@ -29,11 +29,12 @@ def main():
     t = data["time"]
     start = (whole.START_US + whole.KICK_US) * 1e-6
 
-    # judge the gates over the trial's sampling window
+    # judge the gates over the swing that the trial's decision reads
     gates = [data[f"v(xcore.xarray.gate{bit})"] for bit in range(6)]
     try:
         lag, code, bit = wf.gate_lag(t, gates, data["v(xcore.nbias_array)"],
-                                     [(start, start + TRIAL_LENGTH, TRIAL_CODE)], whole.SAMPLE_WINDOW)
+                                     [(start, start + TRIAL_LENGTH, TRIAL_CODE)], whole.SAMPLE_WINDOW,
+                                     whole.DECISION_AGE)
         peaks = wf.half_cycle_peaks(t, data["v(coilp)"] - data["v(coiln)"], start=t[-1] - whole.SAMPLE_WINDOW)
     except wf.WaveformError as error:
         sys.exit(f"gate_settle: {error}")

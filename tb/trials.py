@@ -9,8 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform as wf  # noqa: E402
 import whole  # noqa: E402
 
-# The FSM decides on COMP as it was two clocks before the trial's last edge
-DECISION_AGE = 2e-6
 MARGIN_SAVED = ["v(xcore.det)", "v(xcore.ith)"]
 
 
@@ -47,7 +45,7 @@ def main():
     wrong = 0
     worst_lag = -np.inf
     for number, (start, end, trial_code) in enumerate(found, 1):
-        when = end - DECISION_AGE
+        when = end - whole.DECISION_AGE
         value = wf.sample(t, margin(data), [when])[0]
         passed = wf.sample(t, data["v(comp)"], [when])[0] > vdd / 2
         steady, steady_pass = steady_margin(vdd, rp, trial_code)

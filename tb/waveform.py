@@ -198,8 +198,8 @@ def trials(t, code, full=63):
     return found
 
 
-def gate_lag(t, gates, reference, found, window):
-    """Largest |gate - reference| of the segments on in each trial, over its last WINDOW.
+def gate_lag(t, gates, reference, found, window, age=0.0):
+    """Largest |gate - reference| of the segments on in each trial, over the WINDOW that ends AGE before its end.
 
     GATES holds one waveform a code bit, and FOUND the trials as (start, end, code).
     Returns the lag with its sign, the trial's code and the bit.
@@ -209,9 +209,13 @@ def gate_lag(t, gates, reference, found, window):
     t = np.asarray(t, dtype=float)
     worst = None
     for start, end, code in found:
-        if end - window < start or end - window < t[0] or end > t[-1]:
+        if code >> len(gates):
+            raise WaveformError(f"code {code} has a bit above the {len(gates)} gates")
+        last = end - age
+        first = last - window
+        if first < start or first < t[0] or last > t[-1]:
             raise WaveformError(f"the window of the trial ending at {end:.3e} s lies outside it")
-        inside = (t >= end - window) & (t <= end)
+        inside = (t >= first) & (t <= last)
         for bit in range(len(gates)):
             if not code >> bit & 1:
                 continue
@@ -219,8 +223,6 @@ def gate_lag(t, gates, reference, found, window):
             index = int(np.argmax(np.abs(lag)))
             if worst is None or abs(lag[index]) > abs(worst[0]):
                 worst = (float(lag[index]), code, bit)
-        if code >> len(gates):
-            raise WaveformError(f"code {code} has a bit above the {len(gates)} gates")
     if worst is None:
         raise WaveformError("no trial turns a segment on")
     return worst

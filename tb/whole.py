@@ -31,6 +31,8 @@ TRIAL_US = 60
 SAMPLES = 8
 TRIP_HOLD = 5e-6
 SAMPLE_WINDOW = 8e-6
+# The FSM decides on COMP as it was two clocks before the trial's last edge
+DECISION_AGE = 2e-6
 PULL_WINDOW = 30e-6
 SIMULATION_TIMEOUT = 3600
 
@@ -344,11 +346,13 @@ def main():
     else:
         progress("the output clock never settled, so clock_startup_us is not printed")
 
-    # judge the tail gates against NBIAS_ARRAY while each trial is sampled
+    # judge the tail gates against NBIAS_ARRAY over the swing that each trial's decision reads
+    # The window stops short of the trial's end, where the next kick's switches already pull NBIAS_ARRAY.
     try:
         found = wf.trials(t, wf.code_word(data, vdd))
         gates = [data[f"v(xcore.xarray.gate{bit})"] for bit in range(6)]
-        lag, lag_code, lag_bit = wf.gate_lag(t, gates, data["v(xcore.nbias_array)"], found, SAMPLE_WINDOW)
+        lag, lag_code, lag_bit = wf.gate_lag(t, gates, data["v(xcore.nbias_array)"], found, SAMPLE_WINDOW,
+                                             DECISION_AGE)
     except wf.WaveformError as error:
         progress(f"tail gates not judged: {error}")
     else:

@@ -238,3 +238,14 @@ def test_gate_lag_needs_a_trial_and_a_whole_window():
         wf.gate_lag(t, gates, reference, [(50e-6, 70e-6, 16)], 8e-6)
     with pytest.raises(wf.WaveformError):
         wf.gate_lag(t, gates, reference, [(10e-6, 30e-6, 64)], 8e-6)
+
+
+def test_gate_lag_stops_short_of_the_trial_end():
+    t, gates, reference, found = gate_case(0.0005, 0.0)
+    gates[4] = np.where((t > 29.9e-6) & (t < 30e-6), 0.745, gates[4])
+    assert wf.gate_lag(t, gates, reference, found[:1], 8e-6)[0] == pytest.approx(0.005)
+    lag = wf.gate_lag(t, gates, reference, found[:1], 8e-6, 2e-6)[0]
+    # the window now runs from 20 to 28 us, and the settling lag is largest at its start
+    assert lag == pytest.approx(0.0005 * (1 + math.exp(-5)), rel=1e-3)
+    with pytest.raises(wf.WaveformError):
+        wf.gate_lag(t, gates, reference, found[:1], 8e-6, 15e-6)

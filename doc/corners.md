@@ -195,14 +195,15 @@ The minimum nfet_01v8 switches that tied each tail gate to NBIAS_ARRAY conducted
 ss, 1.62 V and -40 C, so the gates of the large segments lagged NBIAS_ARRAY by millivolts into the
 trials' sampling windows (`failures/array_switch_subthreshold.md`). They are now nfet_01v8_lvt units
 of 2/0.5, one each for segments 0 to 3, two for segment 4 and four for segment 5, in a row of their own.
-The gate's largest difference from NBIAS_ARRAY in each sampling window is a figure of every whole run
-(`tail_gate_lag`, at most 0.5 mV), and `make gates` reads it over 30 samples in a trial of code 24 after
-the 12 us start. Every run here has the array and the sensing path extracted.
+The largest difference of a gate that is on from NBIAS_ARRAY, over the 8 us of swing that each trial's
+decision reads (from 10 to 2 us before the trial's end), is a figure of every whole run (`tail_gate_lag`,
+at most 0.5 mV), and `make gates` reads it over 30 samples in a trial of code 24 after the 12 us start.
+Every run here has the array and the sensing path extracted.
 
 | Run | Before | After |
 | --- | --- | --- |
-| `make gates`, ss, Q of 12, 30 samples | 3.13 to 7.14 mV | 0.045 to 0.103 mV |
-| `make gates`, ss, -40 C, passives low, Q of 4, 30 samples | 0.19 to 1.57 mV | 0.002 to 0.020 mV |
+| `make gates`, ss, Q of 12, 30 samples | 3.14 to 7.16 mV | 0.046 to 0.103 mV |
+| `make gates`, ss, -40 C, passives low, Q of 4, 30 samples | 0.20 to 1.57 mV | 0.002 to 0.020 mV |
 | Whole run, ss, Q of 12, nominal, samples 1 and 2 | | 0.108, 0.085 and 0.107 mV |
 | Whole run, ss, -40 C, passives low, Q of 4, samples 1 and 2 | | 0.046 and 0.060 mV |
 

@@ -15,13 +15,13 @@ cold crossing with the passives low and a Q of 4, where the trip was lost after 
 ## How it shows
 
 The bench of `make gates`, run on the array before the fix through a copy of `tb/design.toml`, reads the
-tail gates in the last 8 us of a trial of code 24 that follows the 12 us start at full code, with every
-block extracted but the squarer:
+tail gates over the 8 us of swing that a trial's decision reads (from 10 to 2 us before its end), in a
+trial of code 24 that follows the 12 us start at full code, with every block extracted but the squarer:
 
 | Case | Largest lag in the sampling window, 30 samples | Limit |
 | --- | --- | --- |
-| ss, Q of 12 | 3.13 to 7.14 mV, every sample over | 0.5 mV |
-| ss, -40 C, passives low, Q of 4 | 0.19 to 1.57 mV, 26 samples over | 0.5 mV |
+| ss, Q of 12 | 3.14 to 7.16 mV, every sample over | 0.5 mV |
+| ss, -40 C, passives low, Q of 4 | 0.20 to 1.57 mV, 26 samples over | 0.5 mV |
 
 In whole runs of `tb/whole.py --sweep` on mismatch seeds 6 and 11, run by hand on the run folders of
 those samples, the worst lag in any trial was 7.3 and 8.6 mV at ss with a Q of 12 and 4.0 and 4.9 mV at
@@ -46,10 +46,20 @@ which holds 32 tails behind one switch, still read 0.428 mV at its peak in the t
 
 | Case, extracted array and sensing path | Before | After |
 | --- | --- | --- |
-| `make gates`, ss, Q of 12, 30 samples | 3.13 to 7.14 mV | 0.045 to 0.103 mV |
-| `make gates`, slow cold crossing, Q of 4, 30 samples | 0.19 to 1.57 mV | 0.002 to 0.020 mV |
+| `make gates`, ss, Q of 12, 30 samples | 3.14 to 7.16 mV | 0.046 to 0.103 mV |
+| `make gates`, slow cold crossing, Q of 4, 30 samples | 0.20 to 1.57 mV | 0.002 to 0.020 mV |
 | Whole run, ss, Q of 12, nominal and samples 1 and 2 | | 0.108, 0.085 and 0.107 mV |
 | Whole run, slow cold crossing, Q of 4, samples 1 and 2 | | 0.046 and 0.060 mV |
 
-What is left in the sampling window after the fix is that ripple, with a mean within 0.003 mV of
-NBIAS_ARRAY in every sample of `make gates`; before it, the mean alone reached 0.90 mV at ss.
+What is left in the window after the fix is that ripple, with a mean within 0.003 mV of NBIAS_ARRAY in
+every sample of `make gates`. Before it, the mean alone reached 0.92 mV at ss, and 1.1 to 1.5 mV in the
+four whole runs above.
+
+## The window's end
+
+The first `.ci/run` with the row read the gates up to the trial's last time point and failed it at tt
+and ff with 0.6 to 2.7 mV, on the small segments in the late trials. Those were one-sided spikes at the
+trial's end, where the next kick already turns the other switches on and their discharged gates pull
+NBIAS_ARRAY down ahead of the gates that are on, while the mean over the window stayed within 0.013 mV.
+The window now ends 2 us before the trial's end, as the FSM's decision does, and the same runs read
+0.007 to 0.108 mV.
