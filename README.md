@@ -23,76 +23,61 @@ loss instead of being sized for the worst coil.
 ## Results
 
 These rows come from the `signoff run signoff/phetank.toml` that `.ci/run` made on a clean clone of
-commit 5f21244, over the tt, ss and ff corners, coil Q of 4 and 12 and two mismatch samples a corner. In
+commit 4b5989f, over the tt, ss and ff corners, coil Q of 4 and 12 and two mismatch samples a corner. In
 every run gm_array, bias_tree, peak_detector and comparator are their extracted layouts (capacitance
 only), and the clock squarer is its schematic. signoff labels such rows "schematic" because one leaf has
-no layout, so this table says "extracted array and sensing path". Every row is met. The run ended
-SIGNOFF FAIL on one planted fault that was no longer caught, which `signoff/pending` then listed as a
-miss. The landing CI of commit fbbc06a, with that miss listed, passed; its printed output was not kept
-here.
-
-Since then the array has been redrawn in wider fingers to cut the CPU of a whole run (commit a0cf008). A
-design run of `whole` on it at tt, ss and ff with both coils, without mismatch, locks at the same six
-codes, with swings within 1.9 mV and frequencies within 0.004 % of the table's run (`doc/corners.md`).
-Its mismatch samples are first run by CI. On the redrawn array the short REF bleed is caught again: a
-copy with its patch gives the model's swing at a Q of 4 as 320.8 mV at ff, over model_amplitude's 320 mV,
-so that fault is no longer listed.
+no layout, so this table says "extracted array and sensing path". Every row is met, every configuration
+ended SIGNOFF PASS, and each of the five planted faults of `signoff/phetank.toml` was caught.
 
 | Row | Result | Source | Status |
 | --- | --- | --- | --- |
 | works_typical | 1 at tt, Q of 4 and 12 | extracted array and sensing path | met |
 | works_every_corner | 1 at every corner and coil | extracted array and sensing path | met |
 | lock_time | 234.4 us | extracted array and sensing path | met |
-| amplitude | 190.1 to 267.9 mV, lowest at ff, Q of 4, sample 2 | extracted array and sensing path | met |
+| amplitude | 188.8 to 254.3 mV, lowest at ff, Q of 4, sample 2 | extracted array and sensing path | met |
 | lock_code | -1 to 0 LSB, -1 at ff, Q of 12 | extracted array and sensing path | met |
-| frequency | -0.08 to -0.25 % | extracted array and sensing path | met |
-| duty_cycle | 49.8 to 54.0 %, worst at ss, Q of 4, sample 1 | extracted array and sensing path | met |
+| frequency | -0.11 to -0.25 % | extracted array and sensing path | met |
+| duty_cycle | 47.8 to 50.1 %, worst at ss, Q of 4, sample 1 | extracted array and sensing path | met |
 | supply_current | 39.1 uA at tt, Q of 12 | extracted array and sensing path | met |
 | model_code | 0 to 1 LSB, 1 at ff, Q of 12 | model against extracted array and sensing path | met |
 | startup | 4.9 to 11.6 us, worst at tt, Q of 4 | extracted array and sensing path | met |
 | clock_startup | 2.3 to 6.5 us, worst at ss, Q of 4 | extracted array and sensing path | met |
 | squarer_stability | 68.3 deg at ff, 92.1 at ss | schematic | met |
-| fsm_bench, fsm_cases, fsm_reset | 0 failures in 66 cases, 0 unknown outputs (112 cases with the modes and counter, `bash tb/fsm_bench.sh` on this RTL) | RTL in Icarus | met |
-| fsm_route, fsm_setup, fsm_hold | 0 violations, 797.56 ns setup and 0.10 ns hold slack | routed FSM, slow and fast corners | met |
+| fsm_bench, fsm_cases, fsm_reset | 0 failures in 112 cases, 0 unknown outputs | RTL in Icarus | met |
+| fsm_route, fsm_setup, fsm_hold | 0 violations, 9.16 ns setup and 0.11 ns hold slack | routed logic, slow and fast corners | met |
 | disabled_current (own row) | 0.021 to 0.344 uA, worst at ff | extracted array and sensing path | met |
-| model_amplitude (own row) | 202.0 to 237.7 mV | model | met |
+| model_amplitude (own row) | 199.5 to 237.2 mV | model | met |
+| tail_gate_lag (own row) | 0.007 to 0.108 mV, worst at ss, Q of 12, sample 2 | extracted array and sensing path | met |
 | trip_spread (own row) | 1.378 mV sigma at the comparator input, 10 samples at tt | extracted sensing path | met |
-| phase_noise (stretch) | -130.3 to -128.4 dBc/Hz, worst at ff | model estimate from `.noise` | met |
-| current_lossy_coil (stretch) | 101.8 uA at ss, 85 C, Q of 4 | extracted array and sensing path | met |
-| array_area (stretch) | 8064 um2 (8308 um2 since commit a0cf008) | extracted layout | measured |
+| phase_noise (stretch) | -130.1 to -128.2 dBc/Hz, worst at ff | model estimate from `.noise` | met |
+| current_lossy_coil (stretch) | 101.9 uA at ss, 85 C, Q of 4 | extracted array and sensing path | met |
+| array_area (stretch) | 8754 um2 | extracted layout | measured |
+
+The clock start-up figure holds where no trial lets the swing collapse; use CLKOUT as a clock from
+LOCKED on (`doc/datasheet.md`).
 
 In the same CI run `signoff/gm_array.toml`, `signoff/bias_tree.toml`, `signoff/peak_detector.toml` and
 `signoff/comparator.toml` end SIGNOFF PASS, each with zero DRC errors, an LVS match and its own row met at
-every corner on the extracted block, and `signoff/crossings.toml` ends SIGNOFF PASS with the locked swing
-at the two tightest crossings (272.7 to 291.7 mV fast and hot with the passives high at a Q of 12, 185.7
-to 191.0 mV slow and cold with the passives low at a Q of 4, two samples each). Of the planted faults, an
-ITH pull-down (caught by disabled_current), ITH drawn with small units (caught by trip_spread), swapped
-gate straps in the array's layout and swapped bleed drains in the detector's layout (caught by LVS) and
-SATURATED taken from the lock code (caught by fsm_bench) are caught. The short REF bleed still raised the
-model's trip by about 95 mV but no longer took the model's swing at a Q of 4 over 320 mV there (313.8 to
-318.9 mV), so it was a listed miss.
+every corner on the extracted block (the array's swing at full code reads 333.9, 329.6 and 325.7 mV at
+tt, ss and ff). `signoff/crossings.toml` ends SIGNOFF PASS with the locked swing at the two tightest
+crossings (270.3 to 294.8 mV fast and hot with the passives high at a Q of 12, 175.0 to 182.1 mV slow and
+cold with the passives low at a Q of 4, two samples each) and the tail gates within 0.046 to 0.060 mV of
+NBIAS_ARRAY at the slow one. The planted faults (an ITH pull-down, ITH drawn with small units, a short
+REF bleed, SATURATED taken from the lock code, FVALID kept at an abort, swapped gate straps in the array's
+layout and swapped bleed drains in the detector's layout) are each caught. `signoff/modes.toml` ends
+SIGNOFF PASS with its rows at tt: a restart from the held code locks in 39.5 us, tracking takes two
+up-steps after the coil's Q falls from 12 to 9.5 and holds 215.3 to 215.6 mV, and the counter reads
+FCOUNT within 0.43 counts of its own CLKOUT periods.
 
-The modes and the frequency counter came after that run. `signoff run signoff/modes.toml` on this RTL
-ends SIGNOFF PASS with 11 of 11 rows at tt on the extracted blocks: a restart from the held code locks in
-39.5 us at both coils (38.5 us at ss with a Q of 4, limit 60 us), tracking takes two up-steps after the
-coil's Q falls from 12 to 9.5 and holds 215.3 to 215.7 mV, and the counter reads FCOUNT within 0.42
-counts of its own CLKOUT periods and follows a 1 % inductance step within 0.001 counts. The logic's
-testbench runs 112 cases with no failure, and the routed logic has no violation and no negative slack in
-its three clock domains. The model's average current at 20 conversions a second is 1.52 uA against 3 uA
-(`doc/datasheet.md`). The logic's area, searching current and idle current meet their budgets, and its
-converting current and flop count miss theirs (`doc/logic.md`).
-
-Eight items stand in `signoff/pending`: the logic's current (14.2 uA converting against 4 uA) and flop
-count (161 against about 110, both from `python3 flow/run_flow.py` on the routed logic), the restart's build, which ends on the sensing path's start rather than
-on the swing, the trip's 3 sigma at the comparator input (5.78 mV at ss and
-6.10 mV at the fast hot crossing against 5 mV, met at tt, ff and the slow crossing), the CPU budget of
-a whole run (545.1 s against 480 s in the `.ci/run` of commit b8874c7, 1146.7 s in that of commit
-64eff44 on the redrawn array, 1354.8 s in the CI run above), the squarer and the core's assembly, which are not drawn yet, and the offset deck,
-whose drive stands in for the array and tank.
-All 20 runs of `make crossing-samples` on commit a0cf008 lock within 179.3 to 293.7 mV.
-`make check` took 1996 s of wall time on 8 cores in the `.ci/run` of commit b8874c7, against 30 minutes. `doc/datasheet.md` is the user guide with these
-figures, `doc/model.md` the model, `doc/logic.md` the FSM's testbench and flow, and `doc/corners.md` the
-offset, crossing, sweep and CPU runs.
+Eight items stand in `signoff/pending`, each with its best figure: the logic's converting current and
+flop count, the restart's build, which ends on the sensing path's start, the trip's 3 sigma at ss and at
+the fast hot crossing, the CPU of a whole run and of the spec stage, the squarer and the core's assembly,
+which are not drawn yet, and the offset deck, whose drive stands in for the array and tank. In this CI
+run one whole run at tt with a Q of 12 took 1129.3 s of CPU against 480 s, the spec stage of
+`signoff/phetank.toml` 18678 s against 3 hours, and `make check` 4710 s of wall time on 8 cores against
+30 minutes. `doc/datasheet.md` is the user guide with these figures, `doc/model.md` the model,
+`doc/logic.md` the FSM's testbench and flow, and `doc/corners.md` the offset, crossing, sweep, tail-gate
+and CPU runs.
 
 ## Set up and run
 

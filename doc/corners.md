@@ -284,6 +284,13 @@ steady run took 43.9 s alone on the machine and 66.1 s beside six other runs, so
 reads the machine's load. The budget is still missed, and the row stands in `signoff/pending`
 (`failures/whole_cpu_budget.md`).
 
+In the `.ci/run` of commit 4b5989f, after the tail-gate switches were redrawn, one whole run at tt with
+a Q of 12 took 762.6 + 182.3 + 178.9 + 5.5 = 1129.3 s of CPU (calibration, steady runs, model block
+runs, `.noise`), the spec stage of `signoff/phetank.toml` 18678 s, the four sampled whole runs of
+`signoff/crossings.toml` 3049 s and `make check` 4710 s of wall time. A steady run of 40 us (the bench of
+`make gates` at tt with a Q of 12) took 66.4 s on the array before that change and 60.6 s on the present
+one, side by side, so the rise over the 545.1 s of commit b8874c7 is the machine's, not the array's.
+
 ## Runs before the sensing path was matched
 
 The tables below were made on the design before the sensing path was matched and drawn, on the commits they name, with the sensing path as schematics.

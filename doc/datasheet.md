@@ -7,7 +7,7 @@ below). At every enable it searches the array for the smallest
 code whose differential peak swing stays above the comparator's trip (214.7 mV at the typical corner,
 model), then adds one LSB and holds that code. The supply current therefore follows the coil's loss:
 39.1 uA with a coil Q of 12 and 92.7 uA with a Q of 4 at the typical corner (transistors with the
-extracted array and sensing path, `.ci/run` of commit 5f21244). A squared copy of the oscillation leaves
+extracted array and sensing path, `.ci/run` of commit 4b5989f). A squared copy of the oscillation leaves
 on CLKOUT.
 
 ## Using the macro
@@ -234,49 +234,46 @@ is large enough for the locked swing to pass 320 mV, up to 337 mV at a Q of 28.6
 ## Specification
 
 These figures come from the `signoff run signoff/phetank.toml` that `.ci/run` made on a clean clone of
-commit 5f21244 (its `spec/values.csv`). Every row was met. The run ended SIGNOFF FAIL because one planted
-fault was no longer caught; on the array redrawn since, it is caught again (`doc/corners.md`). The source column says what made each figure:
-transistors are the whole circuit in ngspice with gm_array, bias_tree, peak_detector and comparator as
-their extracted layouts (capacitance only) and the clock squarer as its schematic with estimated wire
-loads, the model is `model/` fitted to block runs at the same corner, and the FSM rows come from its RTL
-and its routed layout.
+commit 4b5989f (its `spec/values.csv`). Every row was met and the run ended SIGNOFF PASS. The source
+column says what made each figure: transistors are the whole circuit in ngspice with gm_array,
+bias_tree, peak_detector and comparator as their extracted layouts (capacitance only) and the clock
+squarer as its schematic with estimated wire loads, the model is `model/` fitted to block runs at the
+same corner, and the FSM rows come from its RTL and its routed layout.
 
 | Row | Limit | Result | Worst case | Source |
 | --- | --- | --- | --- | --- |
 | Enable to lock | at most 300 us | 234.4 us | every corner and coil | transistors |
-| Locked swing, 2 mismatch samples | 150 to 320 mV | 190.1 to 267.9 mV | ff, Q of 4, sample 2 | transistors |
+| Locked swing, 2 mismatch samples | 150 to 320 mV | 188.8 to 254.3 mV | ff, Q of 4, sample 2 | transistors |
 | Lock code against a code sweep | within 1 LSB | -1 to 0 LSB | ff, Q of 12 | transistors |
-| Frequency against coil and pads | within 1 % | -0.08 to -0.25 % | ff, Q of 4 | transistors |
-| CLKOUT duty cycle, 2 mismatch samples | 40 to 60 % | 49.8 to 54.0 % | ss, Q of 4, sample 1 | transistors |
+| Frequency against coil and pads | within 1 % | -0.11 to -0.25 % | ff, Q of 4 | transistors |
+| CLKOUT duty cycle, 2 mismatch samples | 40 to 60 % | 47.8 to 50.1 % | ss, Q of 4, sample 1 | transistors |
 | Supply current, tt, Q of 12 | at most 80 uA | 39.1 uA | | transistors |
 | Model's lock code against the transistors' | within 1 LSB | 0 to 1 LSB | ff, Q of 12 | model and transistors |
 | Locks and regulates, tt and every corner | 1 | 1 | | transistors |
 | Enable to first trip | at most 30 us | 4.9 to 11.6 us | tt, Q of 4 | transistors |
 | Enable to a settled CLKOUT | at most 30 us | 2.3 to 6.5 us | ss, Q of 4 | transistors |
 | Squarer bias loop phase margin | at least 45 deg | 68.3 to 92.1 deg | ff | schematic |
-| FSM testbench failures | 0 | 0 of 66 cases | | RTL in Icarus |
+| FSM testbench failures | 0 | 0 of 112 cases | | RTL in Icarus |
 | FSM unknown outputs after reset | 0 | 0 | | RTL in Icarus |
 | FSM route violations | 0 | 0 | | routed layout |
-| FSM setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 797.56 and 0.10 ns | hold at the fast corner | routed layout |
+| FSM setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 9.16 and 0.11 ns | | routed layout |
 | Disabled current, IREF not counted | at most 1 uA | 0.021 to 0.344 uA | ff | transistors |
-| Model's locked swing, Q of 4 | 150 to 320 mV | 202.0 to 237.7 mV | ff low, ss high | model |
+| Model's locked swing, Q of 4 | 150 to 320 mV | 199.5 to 237.2 mV | ff low, ss high | model |
+| Tail gates against NBIAS_ARRAY in the trials, 2 mismatch samples | at most 0.5 mV | 0.007 to 0.108 mV | ss, Q of 12, sample 2 | transistors |
 | Trip's sigma at the comparator input, 10 samples at tt | at most 1.667 mV | 1.378 mV | | transistors, sensing path alone |
-| Phase noise at 10 kHz, Q of 12 (stretch) | at most -120 dBc/Hz | -130.3 to -128.4 dBc/Hz | ff | model estimate from `.noise` |
-| Supply current, Q of 4, ss at 85 C (stretch) | at most 120 uA | 101.8 uA | | transistors |
-| Array area (stretch) | reported | 8064 um2 | | extracted layout |
+| Phase noise at 10 kHz, Q of 12 (stretch) | at most -120 dBc/Hz | -130.1 to -128.2 dBc/Hz | ff | model estimate from `.noise` |
+| Supply current, Q of 4, ss at 85 C (stretch) | at most 120 uA | 101.9 uA | | transistors |
+| Array area (stretch) | reported | 8754 um2 | | extracted layout |
 
-The rows of the disabled current, of the model's locked swing and of the trip's sigma are this project's
-own. Stretch rows are printed and gate nothing.
+The rows of the disabled current, of the model's locked swing, of the tail gates and of the trip's sigma
+are this project's own. The tail gate row reads the largest difference of a gate that is on from
+NBIAS_ARRAY over the 8 us of swing that each trial's decision reads, and holds it to 0.8 % of a tail's
+current. Stretch rows are printed and gate nothing.
 
 In each of these runs CLKOUT stayed settled from the figure above to the end of the run. That holds only
 where no trial lets the swing collapse. At the slow cold crossing with the passives low and a Q of 4, a
 trial of code 24 ends with 44 to 118 mV of swing (`make gates`, extracted array and sensing path), and a
 lower trial code can let it die.
-
-Since that run the array has been redrawn in wider fingers (commit a0cf008), which cuts the CPU of a
-whole run. Its area is now 8308 um2. The design run `signoff sim signoff/phetank.toml whole` on that
-commit, at tt, ss and ff with both coils and no mismatch, locks at the same six codes as the CI run, with
-swings within 1.9 mV and frequencies within 0.004 % of it (`doc/corners.md`).
 
 ## Locked swing over mismatch
 

@@ -15,4 +15,9 @@ poly at the pair rows' ends (289 to 199 devices, commit a0cf008: 1136.5 s in a d
 sweep in CI's sampled runs. A maximum time step of 20 ns was measured and not taken, because it moved
 the frequency by a tenth of its row's margin.
 
+The `.ci/run` of commit b8874c7 gave the best figure of a CI run, 545.1 s at tt with a Q of 12 and a
+spec stage of 7809 s. The `.ci/run` of commit 4b5989f, after the array's tail-gate switches were
+redrawn, gave 1129.3 s and a spec stage of 18678 s. A 40 us run of the array before and after that
+change, side by side on the same machine at tt, took 66.4 and 60.6 s, so the rise is the machine's.
+
 Still missed: the row stands in `signoff/pending` with its best figure.
